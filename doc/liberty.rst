@@ -167,7 +167,7 @@ condition                     tt (pW)      ss (pW)
 Cost
 ~~~~
 
-The characterisation of ASVHB_OR2 at both corners is capped at 15 CPU-minutes on two cores. Its cost is set by the number of side states and grid points, because every side state of an edge is screened once at the middle of the arc's index and only the slowest is run over the whole index. Screening is made at the first corner only, with three times the time step of a table run. A run on the schematic that screened at both corners with the table step took 1313 s of CPU time, and the two shortcuts moved no screened delay by more than 0.23 %. On the extracted netlist it took 13.8 CPU-minutes on two cores, as recorded in *CI time budget*.
+The characterisation of ASVHB_OR2 at both corners is capped at 15 CPU-minutes on two cores. Its cost is set by the number of side states and grid points, because every side state of an edge is screened once at the middle of the arc's index and only the slowest is run over the whole index. Screening is made at the first corner only, with three times the time step of a table run. A run on the schematic that screened at both corners with the table step took 1313 s of CPU time, and the two shortcuts moved no screened delay by more than 0.23 %. On the extracted netlist, before the recovery and removal runs were added, it took 13.8 CPU-minutes on two cores, as recorded in *CI time budget*. With them, ``taskset -c 0,1 python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` took 714.5 s of CPU time (11.9 CPU-minutes) and 369 s of wall time in a later run on 2026-12-20, on another machine of 8 cores whose other six cores ran short jobs meanwhile. The two figures come from different machines, so the drop from one to the other is not the method's.
 
 Checks
 ~~~~~~
@@ -200,24 +200,32 @@ The Verilog view reads each delay from the tt table at 0.24 ns and 0.05 pF. The 
 Recovery and removal
 ~~~~~~~~~~~~~~~~~~~~
 
-The characteriser does not measure recovery and removal of RST_N yet, and the committed writers give no constraint groups. The form was tried on 2026-12-20 by adding scalar groups to copies of the Liberty above and running ``signoff run CONFIG --only liberty,arcs -v`` with a copy of the configuration that names them. The groups sit in pin RST_N, with RACK as the related pin and a ``rise_constraint`` each.
+RST_N clears both rails, and its release races the falling edge of RACK, which closes the stage. With a valid code and RACK high, a rail that RST_N releases early enough evaluates and is held once RACK falls, and one released later stays clear. The release is therefore constrained by ``recovery_falling`` and ``removal_falling`` groups in pin RST_N, related to RACK, each with a ``rise_constraint`` table. There is no such edge relative to RACK rising, because the stage evaluates on the release of RST_N whenever RACK is high. Earlier scalar trials of ``recovery_rising`` and ``removal_rising`` were refused by signoff's arcs check for that reason ("by the function it is the other edge of RACK that stores").
 
-RACK falling is the edge that closes the stage. With a valid code and RACK high, a rail that RST_N releases early enough evaluates and is held when RACK falls, and one released later stays clear. Relative to RACK rising there is no such edge, because the stage evaluates on the release of RST_N whenever RACK is high. This was seen in a scratch ngspice deck at tt with A_T, B_T, LVALA and LVALB high and 0.12 ns slews. Against RACK rising, Q_T evaluated at every release from 2 ns before the edge to 0.2 ns after it, and its delay from RACK grew from 320 ps to 489 ps. Against RACK falling, Q_T evaluated when RST_N was released 0.238 ns or more before the edge and stayed low when it was released 0.237 ns or less before it.
+The pair is named in the metadata of the stage.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
+.. code-block:: toml
 
-   * - groups tried
-     - what signoff printed
-   * - ``recovery_rising`` and ``removal_rising``, 0.05 ns each
-     - Both fail at both corners: "the arc is recovery_rising, and by the function it is the other edge of RACK that stores" (and the same for removal_rising).
-   * - ``recovery_falling`` 0.24 ns (tt) and 0.35 ns (ss), ``removal_falling`` -0.23 ns (tt) and -0.33 ns (ss)
-     - Recovery passes at both corners ("the cell works at 255.9 ps and is disturbed at 168 ps" at tt). Removal fails at both: "in ngspice the cell still fails at -214.1 ps, from A_F=1 A_T=0 B_F=1 B_T=0 LVALA=1 LVALB=0 RACK=1 RST_N=0 LACK=1 (an output that should stand moves by 100% of its swing; half is allowed)" at tt.
-   * - ``recovery_falling`` 0.21 ns (tt) and 0.32 ns (ss), ``removal_falling`` -0.16 ns (tt) and -0.25 ns (ss)
-     - All four items pass. At tt recovery "works at 225.9 ps and is disturbed at 147 ps" and removal "works at -144.1 ps and is disturbed at -212.9 ps". At ss recovery works at 344.1 ps and is disturbed at 224 ps, and removal works at -225.9 ps and is disturbed at -330.5 ps.
+   [recovery]
+   RST_N = { related = "RACK", edge = "fall" }
 
-signoff ran these items with 50 ps slews on RACK and RST_N. The second row took its figures from the true rail alone at 0.12 ns ramps. The third row came from a scratch bisection of the release time in ngspice with 50 ps slews. It found the rail evaluating from a release 193.8 ps to 194.5 ps before RACK's edge for the true rail (A_T, B_T and LVALA high) and 171.0 ps to 171.6 ps for the false rail (A_F, B_F and LVALA high) at tt, and 303.0 ps to 303.7 ps and 263.7 ps to 264.3 ps at ss. Recovery must cover the slower rail and removal the faster one. The third row rounds them outwards by at least 14 ps. The characteriser still has to measure both over every side state that holds a valid code when RACK falls, and the Liberty writer has to give the groups.
+The side states are found from the functions of the cell. They are the stable states with RACK high from which releasing RST_N before the fall of RACK leaves other outputs than releasing it after. For ASVHB_OR2 these are the four valid codes, each held once RACK falls by LVALA, by LVALB or by both, which makes 12 states. With both validity inputs low the rail is cleared by pre-charge either way.
+
+From each side state, the characteriser bisects the offset from the middle of RST_N's rise to the middle of RACK's fall over 0 ns to 1 ns in eight runs, to a bracket of 3.9 ps. A run counts as moved when any output that the early release changes passes the middle of its swing at any time, so an output that glitches and falls back also counts. All eight runs of a side state are made in one ngspice session by a loop of its control language, with a time step of at most 20 ps. Recovery is the upper end of the bracket plus a 10 ps guard, and removal is the guard less the lower end. Each table entry is the worst over the side states run, the greatest recovery and the greatest removal.
+
+The tables are indexed by the slew of RACK (``index_1``, ``related_pin_transition``) and the slew of RST_N (``index_2``, ``constrained_pin_transition``), over the control index of both pins. As for the delays, all 12 side states are first run at the middle entry of that index (0.24 ns for both pins) at the first corner. The side state that moves latest, which sets recovery, and the one that stands earliest, which sets removal, are kept and are run over the whole table at every corner. At tt on 2026-12-20 these were the true rail with A_T, B_F and LVALA high (moved between 347.7 ps and 351.6 ps) and the false rail with LVALB alone (stood up to 316.4 ps). The validity inputs moved the bracket of a code by up to 8 ps.
+
+=======  ==========  =========  ====================  ===================
+corner   RACK slew   RST_N      recovery_falling      removal_falling
+                     slew
+=======  ==========  =========  ====================  ===================
+tt       0.12 ns     0.12 ns    275.6 ps              -224.4 ps
+tt       0.24 ns     0.24 ns    361.6 ps              -306.4 ps
+ss       0.12 ns     0.12 ns    400.6 ps              -333.8 ps
+ss       0.24 ns     0.24 ns    506.1 ps              -435.3 ps
+=======  ==========  =========  ====================  ===================
+
+These come from ``python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` on 2026-12-20. signoff's arcs check simulates the stage again at one grid point of each table, where it must work at the value and be disturbed 30 % short of it. The release decks took 68 s of CPU time of the stage's characterisation in a trial of the same day (29 s for the screen and 19 s to 20 s for each corner), so that the whole characterisation stays within its 15 CPU-minutes.
 
 Table index
 -----------

@@ -50,7 +50,9 @@ A particle strike that upsets both nodes of a storage pair gives an illegal code
 
 The nodes are found as nets of the shared extraction of the tie contact rule, so a node is connected through Cont, Metal1, Via1 and Metal2. The Activ of a node is its source and drain diffusion. GatPoly is removed from Activ first, because a channel separates the source of a transistor from its drain, and the rest is split into separate pieces. Each piece that a Cont of the node overlaps belongs to the node, and Activ with no Cont of the node is not counted. Connection is not followed through Activ. A piece that carries a Cont of the node and one of another metal net still belongs to the node, but the other pieces of that other net do not.
 
-The distance is measured between the outlines of the two nodes' Activ, edge to edge and corner to corner, and is rounded down to whole database units (1 nm). A diagonal spacing just below 1.0 um is therefore printed as 0.999 and not as 1.0. Activ that touches or overlaps gives 0. When a cell has more than one pair, each pair's distance is written to standard error. The row ``storage_spacing_ASVHB_OR2`` bounds the figure of ASVHB_OR2. It fails as not measured until the layout of ASVHB_OR2 exists and the cell is added to the library and to the bench ``rules``.
+The distance is measured between the outlines of the two nodes' Activ, edge to edge and corner to corner, and is rounded down to whole database units (1 nm). A diagonal spacing just below 1.0 um is therefore printed as 0.999 and not as 1.0. Activ that touches or overlaps gives 0. When a cell has more than one pair, each pair's distance is written to standard error. The row ``storage_spacing_ASVHB_OR2`` bounds the figure of ASVHB_OR2, which is 9.685 um in the drawn cell, because the NOR gates, both output inverters and both tie columns lie between S_T and S_F.
+
+The planted fault ``tests/faults/storage_pair_close.patch`` slides the false rail's half of ASVHB_OR2 left over the NOR gates and the inverters, which it cuts out, so that the Activ of S_F lies 0.9 um from that of S_T. The rules bench then prints ``ASVHB_OR2_storage_spacing_um = 0.9``, and signoff's faults check must see the row ``storage_spacing_ASVHB_OR2`` fail. The tie columns are cut out with the NOR gates, so ``tie_unreached_ASVHB_OR2`` fails as well.
 
 A cell with no ``pairs`` (INV_X1, TIE, TAP and C2_X1) prints no spacing figure, and the bench reports on standard error that the cell has no storage pairs. An empty list is read the same way.
 

@@ -93,6 +93,16 @@ INDICES = {
 LEAKAGE_STATES = 16
 LEAKAGE_SAMPLE = 16
 
+# Recovery and removal of a clear pin are bisected over the offset of the related pin's storing
+# edge after the pin's release (ns), to a bracket of 1 ns / 2**8 = 3.9 ps, and the written values
+# lie RELEASE_GUARD_PS outside it. With a step of 20 ps the bracket of one side state of
+# ASVHB_OR2 at tt was the same to 1 ps as with 5 ps, at half the CPU time of 10 ps. With 50 ps
+# two of eight brackets moved by 3.9 ps.
+RELEASE_BRACKET_NS = (0.0, 1.0)
+RELEASE_STEPS = 8
+RELEASE_STEP_PS = 20
+RELEASE_GUARD_PS = 10
+
 # The slowest deck, C2_X1 at ss, took 260 s of wall time in make characterise with
 # two jobs on 2026-12-20, and INV_X1 took 18 s. A run still going after 3600 s has hung.
 NGSPICE_LIMIT_S = 3600
@@ -112,6 +122,8 @@ class CellInfo:
     legal: str = "1"
     storage: list = field(default_factory=list)
     index: dict = field(default_factory=dict)
+    # {clear pin: (related pin, edge of the related pin that stores)} for recovery and removal
+    recovery: dict = field(default_factory=dict)
 
     @property
     def area(self):
@@ -178,8 +190,20 @@ def read_cell(name, root=ROOT):
         if pin not in data["inputs"] or kind not in INDICES:
             raise ValueError(f"{path}: index {pin} = {kind!r} needs an input pin and one of "
                              f"{', '.join(INDICES)}")
+    recovery = {}
+    given = data.get("recovery", {})
+    if not isinstance(given, dict):
+        raise ValueError(f"{path}: recovery must give each clear pin its related pin and edge")
+    for pin, entry in given.items():
+        related = entry.get("related") if isinstance(entry, dict) else None
+        edge = entry.get("edge") if isinstance(entry, dict) else None
+        if (pin not in data["inputs"] or related not in data["inputs"] or related == pin
+                or edge not in ("rise", "fall") or set(entry) != {"related", "edge"}):
+            raise ValueError(f"{path}: recovery {pin} needs an input pin, another input as related "
+                             "and an edge of rise or fall")
+        recovery[pin] = (related, edge)
     info = CellInfo(name, data["sites"], data["inputs"], data["outputs"], dict(functions),
-                    data.get("role") or "", dict(states), legal, list(storage), dict(index))
+                    data.get("role") or "", dict(states), legal, list(storage), dict(index), recovery)
     if not any(allowed(info, vector) for vector in input_vectors(info)):
         raise ValueError(f"{path}: no input vector meets legal = {legal!r}")
     return info
@@ -479,6 +503,31 @@ def find_arcs(cell):
     return arcs
 
 
+def release_sides(cell, pin, related, edge):
+    """The stable states from which releasing the clear pin before or after the storing edge of
+    the related pin leaves different outputs, as Side(vector, state, moves), where moves are the
+    outputs that an early release changes. The pin must move the same way from each of them."""
+    before = 1 if edge == "fall" else 0
+    sides = []
+    for vector, state in stable_states(cell):
+        if vector[related] != before:
+            continue
+        released = {**vector, pin: 1 - vector[pin]}
+        stored = {**vector, related: 1 - before}
+        both = {**released, related: 1 - before}
+        if not all(allowed(cell, moved) for moved in (released, stored, both)):
+            continue
+        early = output_levels(cell, both, settle(cell, both, settle(cell, released, state)))
+        late = output_levels(cell, both, settle(cell, both, settle(cell, stored, state)))
+        moves = {output: "rise" if early[output] else "fall"
+                 for output in cell.outputs if early[output] != late[output]}
+        if moves:
+            sides.append(Side(vector, state, moves))
+    if len({side.vector[pin] for side in sides}) > 1:
+        raise ValueError(f"{cell.name}: {pin} clears on both levels against {related}")
+    return sides
+
+
 # netlist
 
 def subckt_ports(path, name):
@@ -561,6 +610,78 @@ class Deck:
         return f"{self.cell.name}.{self.corner.name}.{self.part}"
 
 
+@dataclass
+class Release:
+    """A bisection of the time from the clear pin's release to the related pin's storing edge,
+    from one side state at one pair of slews. A release earlier than the offset moves the outputs."""
+    key: str
+    side_index: int
+    side: Side
+    related_slew: float
+    slew: float
+    load: float
+    related_index: int
+    slew_index: int
+
+    def ramp(self, slew):
+        return slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+
+    @property
+    def edge_time(self):
+        """The middle of the related edge, late enough for the earliest release of the bracket."""
+        return START_NS * 1e-9 + self.ramp(self.slew) / 2 + RELEASE_BRACKET_NS[1] * 1e-9
+
+    @property
+    def stop(self):
+        latest = self.edge_time - RELEASE_BRACKET_NS[0] * 1e-9 + self.ramp(self.slew) / 2
+        return max(latest, self.edge_time + self.ramp(self.related_slew) / 2) + \
+            (SETTLE_BASE_NS + SETTLE_NS_PER_PF * self.load) * 1e-9
+
+
+@dataclass
+class ReleaseDeck:
+    cell: CellInfo
+    corner: Corner
+    pin: str
+    related: str
+    edge: str
+    netlist: Path
+    releases: list
+    screen: bool = False
+
+    @property
+    def name(self):
+        return f"{self.cell.name}.{self.corner.name}.{self.pin}.release{'.screen' if self.screen else ''}"
+
+
+def release_decks(cell, corner, netlist, choice=None, screen=False):
+    """One deck per clear pin. A screen runs every side state at the screen point of the pin's
+    index; otherwise every pair of slews of the related pin and the pin is run from the side
+    states that choice names, or from all of them."""
+    decks = []
+    for pin, (related, edge) in cell.recovery.items():
+        sides = release_sides(cell, pin, related, edge)
+        if not sides:
+            raise ValueError(f"{cell.name}: no side state in which the release of {pin} races "
+                             f"the {'falling' if edge == 'fall' else 'rising'} {related}")
+        slews, loads = pin_index(cell, pin)
+        related_slews = pin_index(cell, related)[0]
+        if screen:
+            i, j = screen_point(related_slews, slews)
+            points = [(i, j)]
+            taken = range(len(sides))
+        else:
+            points = [(i, j) for i in range(len(related_slews)) for j in range(len(slews))]
+            taken = range(len(sides)) if choice is None else choice.get(pin, range(len(sides)))
+        releases = []
+        for index in taken:
+            for i, j in points:
+                releases.append(Release(f"b{len(releases)}", index, sides[index], related_slews[i],
+                                        slews[j], loads[0], i, j))
+        decks.append(ReleaseDeck(cell, corner, pin, related, edge, netlist, releases, screen))
+    return decks
+
+
 def screen_point(slews, loads):
     """The grid point at which the side states of an input edge are compared."""
     return len(slews) // 2, len(loads) // 2
@@ -632,32 +753,34 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def write_deck(deck, pdk_root):
-    cell, corner = deck.cell, deck.corner
-    vdd = corner.voltage
-    ports = subckt_ports(deck.netlist, cell.name)
+def _deck_head(cell, corner, netlist, pdk_root, part):
+    """The title, models, cell and supplies of a deck."""
+    ports = subckt_ports(netlist, cell.name)
     known = set(cell.inputs) | set(cell.outputs) | set(SUPPLIES)
     unknown = [port for port in ports if port not in known]
     if unknown:
-        raise ValueError(f"{deck.netlist}: ports {unknown} are not in the cell metadata")
+        raise ValueError(f"{netlist}: ports {unknown} are not in the cell metadata")
     absent = [pin for pin in sorted(known) if pin not in ports]
     if absent:
-        raise ValueError(f"{deck.netlist}: no port for {', '.join(absent)}")
-
-    lines = [
-        f"* generated by {GENERATOR}: {cell.name} {deck.part} at {corner.name}",
+        raise ValueError(f"{netlist}: no port for {', '.join(absent)}")
+    return [
+        f"* generated by {GENERATOR}: {cell.name} {part} at {corner.name}",
         f'.lib "{Path(pdk_root) / KIT / CORNER_LIBRARY}" {corner.section}',
-        f'.include "{Path(deck.netlist).resolve()}"',
+        f'.include "{Path(netlist).resolve()}"',
         f".temp {corner.temperature:g}",
-        f".param vdd={vdd:g} ramp=1e-11 load=1e-15 t1=1e-10",
-    ]
-    for pin in cell.inputs:
-        lines.append(f".param dc_{pin}=0 v1_{pin}=0")
-    lines += [
         f"Xdut {' '.join(ports)} {cell.name}",
-        "Vvdd VDD 0 {vdd}",
+        f"Vvdd VDD 0 {corner.voltage:g}",
         "Vvss VSS 0 0",
     ]
+
+
+def write_deck(deck, pdk_root):
+    cell, corner = deck.cell, deck.corner
+    vdd = corner.voltage
+    lines = _deck_head(cell, corner, deck.netlist, pdk_root, deck.part)
+    lines.append(f".param vdd={vdd:g} ramp=1e-11 load=1e-15 t1=1e-10")
+    for pin in cell.inputs:
+        lines.append(f".param dc_{pin}=0 v1_{pin}=0")
     for pin in cell.inputs:
         lines.append(f"Vin_{pin} {pin} 0 dc {{dc_{pin}}} "
                      f"pwl(0 {{dc_{pin}}} {{t1}} {{dc_{pin}}} {{t1+ramp}} {{v1_{pin}}})")
@@ -694,6 +817,70 @@ def write_deck(deck, pdk_root):
     for run in deck.runs:
         lines += _run_lines(run, cell, vdd)
 
+    lines += ['echo "result done 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_release_deck(deck, pdk_root):
+    """A deck that bisects, from each side state, the offset of the related pin's storing edge
+    after the clear pin's release at which the outputs just move. Each step counts as moved when
+    any output of the side's moves passes the middle of the swing, which is also where a glitch
+    that falls back would count."""
+    cell, corner = deck.cell, deck.corner
+    vdd = corner.voltage
+    lines = _deck_head(cell, corner, deck.netlist, pdk_root, f"{deck.pin} release")
+    lines.append(".param load=1e-15")
+    for pin in cell.inputs:
+        lines.append(f".param dc_{pin}=0 v1_{pin}=0 t1_{pin}=1e-10 ramp_{pin}=1e-11")
+        lines.append(f"Vin_{pin} {pin} 0 dc {{dc_{pin}}} "
+                     f"pwl(0 {{dc_{pin}}} {{t1_{pin}}} {{dc_{pin}}} {{t1_{pin}+ramp_{pin}}} {{v1_{pin}}})")
+    lines += [f"Cload_{pin} {pin} 0 {{load}}" for pin in cell.outputs]
+    if cell.states:
+        nodes = _held_nodes(cell)
+        lines.append(".param " + " ".join(f"ns_{name}=0" for name, _ in nodes))
+        lines += [f".nodeset v({node})={{ns_{name}}}" for name, node in nodes]
+    lines += [".control", "set num_threads=1"]
+
+    middle = _number(DELAY_SHARE * vdd)
+    low, high = RELEASE_BRACKET_NS
+    step = _number(RELEASE_STEP_PS * 1e-12)
+    for release in deck.releases:
+        side = release.side
+        pin_ramp, related_ramp = release.ramp(release.slew), release.ramp(release.related_slew)
+        edge_time = release.edge_time
+        lines += [f"alterparam load={_number(release.load * 1e-12)}",
+                  f"alterparam ramp_{deck.pin}={_number(pin_ramp)}",
+                  f"alterparam ramp_{deck.related}={_number(related_ramp)}",
+                  f"alterparam t1_{deck.related}={_number(edge_time - related_ramp / 2)}"]
+        for pin in cell.inputs:
+            level = side.vector[pin]
+            after = 1 - level if pin in (deck.pin, deck.related) else level
+            lines.append(f"alterparam dc_{pin}={_number(level * vdd)}")
+            lines.append(f"alterparam v1_{pin}={_number(after * vdd)}")
+        lines += _nodeset_lines(cell, side.vector, side.state, vdd)
+
+        moved = []
+        for k, (output, way) in enumerate(side.moves.items()):
+            moved.append(f"(peak{k} gt {middle})" if way == "rise" else f"(peak{k} lt {middle})")
+        lines += [f"let low = {_number(low * 1e-9)}", f"let high = {_number(high * 1e-9)}",
+                  "let seen_moved = 0", "let seen_stood = 0",
+                  f"repeat {RELEASE_STEPS}",
+                  "let offset = (low + high) / 2",
+                  f"let begin = {_number(edge_time - pin_ramp / 2)} - offset",
+                  f"alterparam t1_{deck.pin} = $&begin",
+                  "reset",
+                  f"tran {step} {_number(release.stop + RELEASE_STEP_PS * 1e-12)} 0 {step}"]
+        begin, end = _number(START_NS * 1e-9), _number(release.stop)
+        for k, (output, way) in enumerate(side.moves.items()):
+            lines.append(f"meas tran peak{k} {'max' if way == 'rise' else 'min'} v({output}) "
+                         f"from={begin} to={end}")
+        lines += [f"let moved = {' or '.join(moved)}",
+                  "if moved", "let high = offset", "let seen_moved = 1",
+                  "else", "let low = offset", "let seen_stood = 1", "end",
+                  "destroy all", "end"]
+        lines += [f'echo "result {release.key}low $&low"', f'echo "result {release.key}high $&high"',
+                  f'echo "result {release.key}moved $&seen_moved"',
+                  f'echo "result {release.key}stood $&seen_stood"']
     lines += ['echo "result done 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -759,7 +946,8 @@ def run_deck(deck, work, pdk_root):
     if not spiceinit.is_file():
         raise FileNotFoundError(f"no .spiceinit at {spiceinit}")
     shutil.copyfile(spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(write_deck(deck, pdk_root))
+    writer = write_release_deck if isinstance(deck, ReleaseDeck) else write_deck
+    (folder / "deck.sp").write_text(writer(deck, pdk_root))
     return parse_log(run_ngspice(folder, "deck.sp", pdk_root, deck.name), deck.name)
 
 
@@ -903,6 +1091,63 @@ def measure_edges(deck, values, powers):
     return edges, charges
 
 
+def release_offsets(deck, values):
+    """{release key: (low, high)} in ns: the outputs stood when the related edge came low after
+    the release and moved when it came high after it."""
+    found = {}
+    for release in deck.releases:
+        low, high = (_value(values, release.key + name, deck) * 1e9 for name in ("low", "high"))
+        moved, stood = (_value(values, release.key + name, deck) for name in ("moved", "stood"))
+        if not moved or not stood:
+            never = "moved" if not moved else "stood"
+            raise RuntimeError(f"{deck.name}: the outputs never {never} over offsets of "
+                               f"{RELEASE_BRACKET_NS[0]} to {RELEASE_BRACKET_NS[1]} ns from "
+                               f"{when(release.side.vector)}, so the offset lies outside the bracket")
+        if not low < high:
+            raise RuntimeError(f"{deck.name}: bracket {low} to {high} ns of {release.key} is empty")
+        found[release.key] = (low, high)
+    return found
+
+
+def choose_releases(results):
+    """{pin: [side indices]}: the side state of the latest move, which sets recovery, and that of
+    the earliest stand, which sets removal, from screening runs; ties go to the first."""
+    choice = {}
+    for deck, values in results:
+        offsets = release_offsets(deck, values)
+        latest = earliest = deck.releases[0]
+        for release in deck.releases[1:]:
+            if offsets[release.key][1] > offsets[latest.key][1]:
+                latest = release
+            if offsets[release.key][0] < offsets[earliest.key][0]:
+                earliest = release
+        choice[deck.pin] = sorted({latest.side_index, earliest.side_index})
+    return choice
+
+
+def release_constraints(deck, values):
+    """Recovery and removal of the deck's pin as liberty.Constraint tables over the slews of the
+    related pin (rows) and of the pin (columns), each the worst of the side states run."""
+    offsets = release_offsets(deck, values)
+    related_slews = pin_index(deck.cell, deck.related)[0]
+    slews = pin_index(deck.cell, deck.pin)[0]
+    guard = RELEASE_GUARD_PS * 1e-3
+    recovery = [[None] * len(slews) for _ in related_slews]
+    removal = [[None] * len(slews) for _ in related_slews]
+    for release in deck.releases:
+        low, high = offsets[release.key]
+        i, j = release.related_index, release.slew_index
+        recovery[i][j] = high + guard if recovery[i][j] is None else max(recovery[i][j], high + guard)
+        removal[i][j] = guard - low if removal[i][j] is None else max(removal[i][j], guard - low)
+    if any(value is None for row in recovery for value in row):
+        raise ValueError(f"{deck.name}: a pair of slews was not run")
+    pin_edge = "rise" if deck.releases[0].side.vector[deck.pin] == 0 else "fall"
+    kind = "falling" if deck.edge == "fall" else "rising"
+    index = (related_slews, slews)
+    return [liberty.Constraint(deck.related, f"recovery_{kind}", pin_edge, recovery, index),
+            liberty.Constraint(deck.related, f"removal_{kind}", pin_edge, removal, index)]
+
+
 def slowest(candidates):
     """The edge of greatest delay among the side states; ties go to the first."""
     if not candidates:
@@ -939,6 +1184,15 @@ def timing(arc, edges, index=None):
 
 def build_cell(cell, results):
     """A Liberty cell from the parsed results of its decks at one corner."""
+    constraints = {}
+    for deck, values in results:
+        if isinstance(deck, ReleaseDeck):
+            constraints[deck.pin] = release_constraints(deck, values)
+    missing = [pin for pin in cell.recovery if pin not in constraints]
+    if missing:
+        raise ValueError(f"{cell.name}: the release of {', '.join(missing)} was not run")
+    results = [(deck, values) for deck, values in results if not isinstance(deck, ReleaseDeck)]
+
     leaking = [(deck, values) for deck, values in results if deck.leakage]
     if len(leaking) != 1:
         raise ValueError(f"{cell.name}: {len(leaking)} runs measure leakage, not one")
@@ -965,7 +1219,8 @@ def build_cell(cell, results):
         if not rise and not fall:
             raise ValueError(f"{cell.name}: input {pin} drives no arc, so its capacitance was not measured")
         pins.append(liberty.Pin(pin, "input", capacitance=(
-            sum(rise) / len(rise) if rise else None, sum(fall) / len(fall) if fall else None)))
+            sum(rise) / len(rise) if rise else None, sum(fall) / len(fall) if fall else None),
+            constraints=constraints.get(pin, [])))
     for pin in cell.outputs:
         text = cell.functions[pin]
         held = any(node in _tokens(text) for node in cell.states)
@@ -1003,7 +1258,10 @@ def characterise(cells, corners, netlist=DEFAULT_NETLIST, work=DEFAULT_WORK, out
         netlists[info.name] = path
     # Side states are screened at the first corner only, and the choice serves every corner.
     # At ss the side states chosen at tt were within 0.001 % of the slowest for ASVHB_OR2.
-    screening = [deck for info in infos for deck in screen_decks(info, CORNERS[corners[0]], netlists[info.name])]
+    first = CORNERS[corners[0]]
+    screening = [deck for info in infos for deck in screen_decks(info, first, netlists[info.name])]
+    screening += [deck for info in infos
+                  for deck in release_decks(info, first, netlists[info.name], screen=True)]
 
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -1014,14 +1272,17 @@ def characterise(cells, corners, netlist=DEFAULT_NETLIST, work=DEFAULT_WORK, out
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         screens = list(pool.map(lambda deck: run_deck(deck, root / work, pdk_root), screening))
-        choices = {}
+        choices, releases = {}, {}
         for deck, values in zip(screening, screens):
-            choices.setdefault(deck.cell.name, []).append((deck, values))
+            kept = releases if isinstance(deck, ReleaseDeck) else choices
+            kept.setdefault(deck.cell.name, []).append((deck, values))
         choices = {name: choose_sides(found) for name, found in choices.items()}
+        releases = {name: choose_releases(found) for name, found in releases.items()}
         decks = []
         for name in corners:
             for info in infos:
                 decks += plan_decks(info, CORNERS[name], netlists[info.name], choices.get(info.name, {}))
+                decks += release_decks(info, CORNERS[name], netlists[info.name], releases.get(info.name))
         outcomes = list(pool.map(lambda deck: run_deck(deck, root / work, pdk_root), decks))
 
     written = []

@@ -8,6 +8,8 @@ DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
 DELAY_TEMPLATE = "delay_template"
 ENERGY_TEMPLATE = "energy_template"
+CONSTRAINT_TEMPLATE = "constraint_template"
+CONSTRAINT_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
 DIGITS = 5
 
 
@@ -21,6 +23,17 @@ class Timing:
 
 
 @dataclass
+class Constraint:
+    related_pin: str
+    timing_type: str
+    # the edge of the constrained pin, whose table is rise_constraint or fall_constraint
+    edge: str
+    # rows by the related pin's slew, columns by the constrained pin's slew
+    values: list
+    index: tuple
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -28,6 +41,7 @@ class Pin:
     capacitance: tuple = None
     timings: list = field(default_factory=list)
     state_function: str = None
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -86,7 +100,7 @@ def _index(values, what):
     return ", ".join(number(value) for value in values)
 
 
-def _table(lines, indent, kind, template, values, index, where):
+def _table(lines, indent, kind, template, values, index, where, second="load index"):
     slews, loads, own = index
     rows, columns = len(slews), len(loads)
     if len(values) != rows or any(len(row) != columns for row in values):
@@ -96,7 +110,7 @@ def _table(lines, indent, kind, template, values, index, where):
     lines.append(f"{indent}{kind} ({template}) {{")
     if own:
         lines.append(f'{indent}  index_1 ("{_index(slews, "slew index")}");')
-        lines.append(f'{indent}  index_2 ("{_index(loads, "load index")}");')
+        lines.append(f'{indent}  index_2 ("{_index(loads, second)}");')
     lines.append(f"{indent}  values ( \\")
     for index, row in enumerate(values):
         end = ", \\" if index < rows - 1 else " \\"
@@ -175,6 +189,7 @@ def _cell(lines, cell, library):
                 if value is not None:
                     lines.append(f"      {edge}_capacitance : {number(value)};")
             lines.append(f"      max_transition : {number(last_slew.get(pin.name, library.slews[-1]))};")
+            _constraints(lines, pin, names, library, where)
         elif pin.direction == "output":
             if bool(pin.function) == bool(pin.state_function):
                 raise ValueError(f"{where}: an output needs either a function or a state function")
@@ -182,6 +197,8 @@ def _cell(lines, cell, library):
                 lines.append(f'      function : "{pin.function}";')
             else:
                 lines.append(f'      state_function : "{pin.state_function}";')
+            if pin.constraints:
+                raise ValueError(f"{where}: an output has no recovery or removal")
             if pin.timings:
                 last_load = min(index(timing)[1][-1] for timing in pin.timings)
                 lines.append(f"      max_capacitance : {number(last_load)};")
@@ -213,6 +230,27 @@ def _cell(lines, cell, library):
             raise ValueError(f"{where}: unknown direction {pin.direction!r}")
         lines.append("    }")
     lines.append("  }")
+
+
+def _constraints(lines, pin, names, library, where):
+    kinds = [(constraint.related_pin, constraint.timing_type) for constraint in pin.constraints]
+    if len(set(kinds)) != len(kinds):
+        raise ValueError(f"{where}: a constraint is given twice")
+    for constraint in sorted(pin.constraints, key=lambda item: (item.related_pin, item.timing_type)):
+        if constraint.related_pin not in names or constraint.related_pin == pin.name:
+            raise ValueError(f"{where}: constraint related to {constraint.related_pin}, which is no other pin")
+        if constraint.timing_type not in CONSTRAINT_TYPES:
+            raise ValueError(f"{where}: unknown constraint {constraint.timing_type!r}")
+        if constraint.edge not in ("rise", "fall"):
+            raise ValueError(f"{where}: constraint edge {constraint.edge!r} is neither rise nor fall")
+        related, own = (tuple(values) for values in constraint.index)
+        index = (related, own, (related, own) != (tuple(library.slews), tuple(library.slews)))
+        lines.append("      timing () {")
+        lines.append(f'        related_pin : "{constraint.related_pin}";')
+        lines.append(f"        timing_type : {constraint.timing_type};")
+        _table(lines, "        ", f"{constraint.edge}_constraint", CONSTRAINT_TEMPLATE, constraint.values,
+               index, where, second="constrained slew index")
+        lines.append("      }")
 
 
 def _edges(timing, where):
@@ -301,6 +339,15 @@ def write(library):
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{slews}");',
             f'    index_2 ("{loads}");',
+            "  }",
+        ]
+    if any(pin.constraints for cell in library.cells for pin in cell.pins):
+        lines += [
+            f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+            "    variable_1 : related_pin_transition;",
+            "    variable_2 : constrained_pin_transition;",
+            f'    index_1 ("{slews}");',
+            f'    index_2 ("{slews}");',
             "  }",
         ]
     names = [cell.name for cell in library.cells]

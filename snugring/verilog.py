@@ -68,6 +68,9 @@ def arcs(library, cell):
             related = timing.attributes.get("related_pin")
             if not related:
                 raise ValueError(f"{cell}/{pin.args[0]}: a timing group without a related pin")
+            # recovery and removal of a clear pin are checks, not delays
+            if timing.attributes.get("timing_type") in liberty.CONSTRAINT_TYPES:
+                continue
             # an arc that moves its output one way only has one of the two tables
             tables = []
             for kind in ("cell_rise", "cell_fall"):

@@ -907,3 +907,158 @@ def test_unmeasured_states_take_their_group_mean(monkeypatch, leaks):
     assert powers[1] == powers[0] and powers[3] == powers[2]
     assert powers[0][1] == pytest.approx(leaks[0] * 1e-11 * 1.2, rel=1e-9)
     assert powers[2][1] == pytest.approx(leaks[2] * 1e-11 * 1.2, rel=1e-9)
+
+
+# recovery and removal
+
+def rails(related="A_T", edge="fall", root=None, tmp_path=None):
+    text = (CASES / "cells" / "RAILS" / "cell.toml").read_text()
+    text += f'\n[recovery]\nCLR = {{ related = "{related}", edge = "{edge}" }}\n'
+    return c.read_cell("RAILS", write_cell(tmp_path, "RAILS", text))
+
+
+def test_stage_releases_reset_against_the_falling_rack():
+    stage = c.read_cell("ASVHB_OR2")
+    assert stage.recovery == {"RST_N": ("RACK", "fall")}
+    sides = c.release_sides(stage, "RST_N", "RACK", "fall")
+    # four codes, each held by LVALA, LVALB or both once RACK falls
+    assert len(sides) == 12
+    assert all(side.vector["RST_N"] == 0 and side.vector["RACK"] == 1 for side in sides)
+    assert all(side.vector["LVALA"] or side.vector["LVALB"] for side in sides)
+    false_rail = [side for side in sides if side.vector["A_F"] and side.vector["B_F"]]
+    assert len(false_rail) == 3
+    assert all(side.moves == {"Q_F": "rise", "LACK": "fall", "RVALQ": "rise"} for side in false_rail)
+
+
+def test_clear_released_on_its_falling_edge(tmp_path):
+    cell = rails(tmp_path=tmp_path)
+    sides = c.release_sides(cell, "CLR", "A_T", "fall")
+    assert [(side.vector, side.moves) for side in sides] == [
+        ({"A_T": 1, "A_F": 0, "CLR": 1}, {"Q_T": "rise", "V": "rise"})]
+    deck = c.release_decks(cell, TT, Path("x"))[0]
+    values = {"b0low": 2e-10, "b0high": 2.1e-10, "b0moved": 1, "b0stood": 1}
+    values.update({f"b{k}{name}": value for k in range(1, len(deck.releases))
+                   for name, value in (("low", 2e-10), ("high", 2.1e-10), ("moved", 1), ("stood", 1))})
+    recovery, removal = c.release_constraints(deck, values)
+    assert (recovery.edge, recovery.timing_type, removal.timing_type) == ("fall", "recovery_falling",
+                                                                          "removal_falling")
+
+
+def test_pin_that_never_races_its_related_pin_fails(tmp_path):
+    cell = rails(related="A_F", tmp_path=tmp_path)
+    assert c.release_sides(cell, "CLR", "A_F", "fall") == []
+    with pytest.raises(ValueError, match="no side state"):
+        c.release_decks(cell, TT, Path("x"))
+
+
+@pytest.mark.parametrize("entry", [
+    '{ related = "A_T" }',
+    '{ related = "A_T", edge = "up" }',
+    '{ related = "CLR", edge = "fall" }',
+    '{ related = "Q_T", edge = "fall" }',
+    '{ related = "A_T", edge = "fall", extra = 1 }',
+    '"A_T"',
+])
+def test_bad_recovery_metadata_fails(tmp_path, entry):
+    text = (CASES / "cells" / "RAILS" / "cell.toml").read_text() + f"\n[recovery]\nCLR = {entry}\n"
+    with pytest.raises(ValueError, match="recovery CLR needs"):
+        c.read_cell("RAILS", write_cell(tmp_path, "RAILS", text))
+
+
+def test_release_screen_runs_every_side_state_at_one_point():
+    stage = c.read_cell("ASVHB_OR2")
+    deck = c.release_decks(stage, TT, Path("x"), screen=True)[0]
+    assert deck.name == "ASVHB_OR2.tt.RST_N.release.screen"
+    assert len(deck.releases) == 12
+    assert {(release.related_slew, release.slew) for release in deck.releases} == {(0.24, 0.24)}
+    full = c.release_decks(stage, TT, Path("x"), {"RST_N": [0, 7]})[0]
+    assert [(release.side_index, release.related_slew, release.slew) for release in full.releases] == [
+        (side, related, slew) for side in (0, 7) for related in (0.12, 0.24) for slew in (0.12, 0.24)]
+
+
+def test_release_deck_bisects_from_each_side_state():
+    stage = c.read_cell("ASVHB_OR2")
+    deck = c.release_decks(stage, TT, ROOT / "cells" / "ASVHB_OR2" / "ASVHB_OR2.spice", {"RST_N": [0]})[0]
+    text = c.write_release_deck(deck, "/kit")
+    assert text.count(f"repeat {c.RELEASE_STEPS}\n") == 4
+    assert text.count("alterparam t1_RST_N = $&begin") == 4
+    assert "meas tran peak0 max v(Q_F)" in text and "meas tran peak1 min v(LACK)" in text
+    assert "let moved = (peak0 gt 0.6) or (peak1 lt 0.6) or (peak2 gt 0.6)" in text
+    assert ".nodeset v(xdut.S_T)={ns_s0}" in text
+    release = deck.releases[0]
+    # the related edge lies after the earliest release of the bracket, and the run past the latest
+    assert release.edge_time - release.ramp(release.slew) / 2 - c.RELEASE_BRACKET_NS[1] * 1e-9 >= \
+        c.START_NS * 1e-9 - 1e-15
+    assert release.stop > release.edge_time - c.RELEASE_BRACKET_NS[0] * 1e-9 + c.SETTLE_BASE_NS * 1e-9
+
+
+def release_values(deck, brackets):
+    values = {}
+    for release, (low, high) in zip(deck.releases, brackets):
+        values.update({release.key + "low": low * 1e-9, release.key + "high": high * 1e-9,
+                       release.key + "moved": 1, release.key + "stood": 1})
+    return values
+
+
+@pytest.mark.parametrize("seen, message", [("moved", "never moved"), ("stood", "never stood")])
+def test_offset_outside_the_bracket_fails(seen, message):
+    deck = c.release_decks(c.read_cell("ASVHB_OR2"), TT, Path("x"), screen=True)[0]
+    values = release_values(deck, [(0.3, 0.304)] * 12)
+    values["b3" + seen] = 0
+    with pytest.raises(RuntimeError, match=message):
+        c.release_offsets(deck, values)
+
+
+def test_missing_or_empty_bracket_fails():
+    deck = c.release_decks(c.read_cell("ASVHB_OR2"), TT, Path("x"), screen=True)[0]
+    values = release_values(deck, [(0.3, 0.304)] * 12)
+    del values["b2high"]
+    with pytest.raises(RuntimeError, match="no result b2high"):
+        c.release_offsets(deck, values)
+    values = release_values(deck, [(0.3, 0.304)] * 11 + [(0.3, 0.3)])
+    with pytest.raises(RuntimeError, match="empty"):
+        c.release_offsets(deck, values)
+
+
+@pytest.mark.parametrize("brackets, chosen", [
+    ([(0.30, 0.31), (0.34, 0.35), (0.28, 0.29)], [1, 2]),
+    ([(0.28, 0.29), (0.34, 0.35), (0.30, 0.31)], [0, 1]),
+    ([(0.34, 0.35), (0.28, 0.29), (0.30, 0.31)], [0, 1]),
+    ([(0.30, 0.31), (0.30, 0.31), (0.30, 0.31)], [0]),
+])
+def test_screen_keeps_the_latest_move_and_the_earliest_stand(brackets, chosen):
+    deck = c.release_decks(c.read_cell("ASVHB_OR2"), TT, Path("x"), screen=True)[0]
+    deck.releases = deck.releases[:3]
+    assert c.choose_releases([(deck, release_values(deck, brackets))]) == {"RST_N": chosen}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_entry_takes_the_worst_side_state_with_its_guard(order):
+    deck = c.release_decks(c.read_cell("ASVHB_OR2"), TT, Path("x"), {"RST_N": [0, 7]})[0]
+    brackets = [[(0.20, 0.21), (0.25, 0.26), (0.30, 0.31), (0.35, 0.36)],
+                [(0.18, 0.19), (0.27, 0.28), (0.29, 0.30), (0.40, 0.41)]]
+    values = release_values(deck, brackets[order[0]] + brackets[order[1]])
+    recovery, removal = c.release_constraints(deck, values)
+    guard = c.RELEASE_GUARD_PS * 1e-3
+    assert sum(recovery.values, []) == pytest.approx([0.21 + guard, 0.28 + guard, 0.31 + guard, 0.41 + guard])
+    assert sum(removal.values, []) == pytest.approx([guard - 0.18, guard - 0.25, guard - 0.29, guard - 0.35])
+    assert (recovery.related_pin, recovery.timing_type, recovery.edge) == ("RACK", "recovery_falling", "rise")
+    assert recovery.index == (c.INDICES["control"][0], c.INDICES["control"][0])
+
+
+def test_stage_without_its_release_run_fails():
+    stage = c.read_cell("ASVHB_OR2")
+    with pytest.raises(ValueError, match="release of RST_N was not run"):
+        c.build_cell(stage, [])
+
+
+def test_release_bisection_in_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(c, "RELEASE_STEPS", 4)
+    stage = c.read_cell("ASVHB_OR2")
+    deck = c.release_decks(stage, TT, ROOT / "cells" / "ASVHB_OR2" / "ASVHB_OR2.spice", {"RST_N": [7]})[0]
+    deck.releases = deck.releases[:1]
+    values = c.run_deck(deck, tmp_path, os.environ["PDK_ROOT"])
+    low, high = c.release_offsets(deck, values)["b0"]
+    # a quarter of the bracket after four steps, around the 0.26 ns of the extracted stage
+    assert high - low == pytest.approx((c.RELEASE_BRACKET_NS[1] - c.RELEASE_BRACKET_NS[0]) / 16)
+    assert 0.1 < low < 0.4

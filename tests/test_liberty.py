@@ -411,3 +411,66 @@ def test_repeated_map_attributes_are_kept_in_order():
 def test_committed_library_reads(name):
     group = l.read(ROOT / "lib" / f"{name}.lib")
     assert [cell.args[0] for cell in group.children("cell")] == ["ASVHB_OR2", "C2_X1", "INV_X1", "TAP", "TIE"]
+
+
+# recovery and removal
+
+def cleared(constraints=None):
+    """C2_X1 with a clear pin R_N, released against the falling A."""
+    if constraints is None:
+        constraints = [l.Constraint("A", "recovery_falling", "rise", [[0.2, 0.3], [0.25, 0.35]], (SLEWS, SLEWS)),
+                       l.Constraint("A", "removal_falling", "rise", [[-0.15, -0.2], [-0.2, -0.25]], (SLEWS, SLEWS))]
+    cell = c_element()
+    cell.pins.append(l.Pin("R_N", "input", capacitance=(0.002, None), constraints=constraints))
+    return cell
+
+
+def test_recovery_and_removal_read_back():
+    top = l.parse(l.write(library([cleared()])))
+    template = top.child("lu_table_template", l.CONSTRAINT_TEMPLATE)
+    assert (template.attributes["variable_1"], template.attributes["variable_2"]) == (
+        "related_pin_transition", "constrained_pin_transition")
+    groups = top.child("cell", "C2_X1").child("pin", "R_N").children("timing")
+    assert [(group.attributes["related_pin"], group.attributes["timing_type"]) for group in groups] == [
+        ("A", "recovery_falling"), ("A", "removal_falling")]
+    assert l.table_values(groups[0].children("rise_constraint")[0]) == [[0.2, 0.3], [0.25, 0.35]]
+    assert l.table_values(groups[1].children("rise_constraint")[0]) == [[-0.15, -0.2], [-0.2, -0.25]]
+    assert groups[0].children("fall_constraint") == []
+
+
+def test_library_without_constraints_has_no_constraint_template():
+    top = l.parse(l.write(library()))
+    assert [group.args[0] for group in top.children("lu_table_template")] == [l.DELAY_TEMPLATE]
+
+
+def test_constraint_with_its_own_index_reads_back():
+    own = ((0.12, 0.24), (0.12, 0.24))
+    text = l.write(library([cleared([l.Constraint("A", "recovery_falling", "rise", [[0.2, 0.3], [0.25, 0.35]], own)])]))
+    group = l.parse(text).child("cell", "C2_X1").child("pin", "R_N").children("timing")[0]
+    table = group.children("rise_constraint")[0]
+    assert (table.attributes["index_1"], table.attributes["index_2"]) == (["0.12, 0.24"], ["0.12, 0.24"])
+
+
+@pytest.mark.parametrize("constraint, message", [
+    (l.Constraint("Z", "recovery_falling", "rise", grid(0.1), (SLEWS, SLEWS)), "no other pin"),
+    (l.Constraint("R_N", "recovery_falling", "rise", grid(0.1), (SLEWS, SLEWS)), "no other pin"),
+    (l.Constraint("A", "setup_falling", "rise", grid(0.1), (SLEWS, SLEWS)), "unknown constraint"),
+    (l.Constraint("A", "recovery_falling", "up", grid(0.1), (SLEWS, SLEWS)), "neither rise nor fall"),
+    (l.Constraint("A", "recovery_falling", "rise", [[0.1]], (SLEWS, SLEWS)), "table is 1 by 1"),
+])
+def test_bad_constraint_fails(constraint, message):
+    with pytest.raises(ValueError, match=message):
+        l.write(library([cleared([constraint])]))
+
+
+def test_constraint_given_twice_fails():
+    twice = [l.Constraint("A", "recovery_falling", "rise", grid(0.1), (SLEWS, SLEWS))] * 2
+    with pytest.raises(ValueError, match="given twice"):
+        l.write(library([cleared(twice)]))
+
+
+def test_constraint_on_an_output_fails():
+    cell = c_element()
+    cell.pins[0].constraints = [l.Constraint("A", "recovery_falling", "rise", grid(0.1), (SLEWS, SLEWS))]
+    with pytest.raises(ValueError, match="an output has no recovery"):
+        l.write(library([cell]))

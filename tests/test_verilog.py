@@ -359,3 +359,18 @@ def test_entry_at_the_largest_point_of_a_table_is_judged_before_rounding(entry):
             .attributes["values"] = [", ".join(["0.3"] * 5)] * 2 + [", ".join(["0.3", "0.3", str(entry), "0.3", "0.3"])] \
             + [", ".join(["0.3"] * 5)] * 2
     assert verilog.specify_delays(libraries, "INV_X1") == [("A", "Y", round(entry, 3), None)]
+
+
+def test_recovery_and_removal_give_no_delay():
+    tables = {kind: table(MIDDLE) for kind in liberty.DELAY_TABLES + liberty.ENERGY_TABLES}
+    constraint = liberty.Constraint("Y", "recovery_falling", "rise", [[0.2] * 5] * 5, (SLEWS, SLEWS))
+    cell = liberty.Cell("INV_X1", 10.4832, [
+        liberty.Pin("A", "input", capacitance=(0.0037, 0.0037), constraints=[constraint]),
+        liberty.Pin("Y", "output", function="!A", timings=[liberty.Timing("A", "negative_unate", tables)]),
+    ], [("!A", 40.0), ("A", 50.0)])
+    libraries = {}
+    for name in ("tt", "ss"):
+        corner = characterise.CORNERS[name]
+        libraries[name] = liberty.parse(liberty.write(liberty.Library(
+            corner.library, corner.voltage, corner.temperature, SLEWS, LOADS, [cell], (50, 30, 70), "test")))
+    assert verilog.specify_delays(libraries, "INV_X1") == [("A", "Y", MIDDLE, MIDDLE)]
