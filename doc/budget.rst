@@ -97,3 +97,27 @@ whole run         965.4 s         2923 s          1524.5 s        2604 s
 The whole run used 43.4 CPU-minutes and 25.4 minutes of wall time on two cores, of the 120 CPU-minutes and 60 minutes allowed. ASVHB_OR2 is most of the growth. Its characterisation at both corners is most of the characterise step, and the signoff run spends most of its time in the arcs check, which simulates the stage's arcs again, and in the keeper bench of the stage at six points.
 
 The characterisation of ASVHB_OR2 alone at both corners, ``taskset -c 0,1 python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` on the same commit and day with nothing else running, took 447 s of wall time and 13.8 CPU-minutes (819.8 s user and 8.4 s system), within its cap of 15 CPU-minutes. Measured while other runs shared the machine, the same command took up to 21 CPU-minutes, so the margin depends on the load of the machine. INV_X1, TIE, TAP and C2_X1 together took 414 s of CPU time in a run of the same scheme.
+
+Recovery and removal of ASVHB_OR2
+---------------------------------
+
+The run was made on 2026-12-20 from a clean clone of commit e922151, with ``bash .ci/run`` under an empty HOME and ``taskset -c 0,1``, on a machine of 8 cores whose other cores ran short simulations at the same time. The characterisation now also bisects the release of RST_N against the falling RACK of ASVHB_OR2. The signoff run ended in the same SIGNOFF OPEN line as before, with 793 unit tests passed. Only the two-core run was made.
+
+================  ==============  ==============
+step              wall, 2 cores   CPU, 2 cores
+================  ==============  ==============
+Python packages   1.4 s
+unit              78.4 s          87.3 s
+devices           3.4 s           3.3 s
+gds               1.9 s           1.8 s
+lef               0.7 s           0.7 s
+extract           2.6 s           3.5 s
+characterise      587.4 s         1136.9 s
+verilog           0.6 s           0.6 s
+block             5.2 s           4.9 s
+sidestates        186.5 s         186.7 s
+signoff           327.4 s         622.2 s
+whole run         1194.1 s        2048 s
+================  ==============  ==============
+
+The whole run used 34.1 CPU-minutes and 19.9 minutes of wall time. Every step took less CPU time than in the run of commit 25d4f58 above, although the characterisation does more, so this machine is faster than the one of that run and the two tables are not to be compared step by step.
