@@ -11,8 +11,8 @@ CELL = "ASVHB_OR2"
 SOURCES = ("a", "b")
 SINKS = ("fast", "slow")
 
-# the code counter of the environment steps A and B in this order; the committed bench starts at 00
-# and ends on 00 again, so that the slow sink also meets the first code with RACK low
+# the code counter of the environment steps A and B in this order, and the committed bench ends on
+# its first code again, so that the slow sink also meets that code with RACK low
 ORDER = ((0, 0), (1, 0), (1, 1), (0, 1))
 CODES = ORDER + ORDER[:1]
 
@@ -424,6 +424,7 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="fail if the committed bench is not the one written")
     parser.add_argument("--stalls", metavar="FOLDER",
                         help="list the stalls of a run of the committed bench (its run.sp and run.log), worst droop first")
+    parser.add_argument("--top", type=int, default=None, help="list only this many stalls")
     args = parser.parse_args(argv)
     if args.stalls:
         folder = Path(args.stalls)
@@ -433,7 +434,7 @@ def main(argv=None):
             print(f"handshake_or2: {error}", file=sys.stderr)
             return 1
         print(f"{'droop %':>8}  node  {'state':10}  {'loop':15}  cycle  {'validity':9}  {'opening edge':17}  peak after it (ns)")
-        for droop, node, state_name, loop, cycle, validity, edge, peak in rows:
+        for droop, node, state_name, loop, cycle, validity, edge, peak in rows[:args.top]:
             print(f"{droop:8.3f}  {node:4}  {state_name:10}  {loop:15}  {cycle:5}  {validity:9}  {edge:17}  {peak:.2f}")
         return 0
     text = Bench().deck()
