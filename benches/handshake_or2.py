@@ -222,7 +222,10 @@ class Bench:
                 f"let cycles_{loop.name} = floor(mean(falls) * length(falls) + 0.5)",
                 f"let short = short + (cycles_{loop.name} ne planned)",
             ]
-        lines += pick("cycles", [f"cycles_{loop.name}" for loop in self.loops], False)
+        lines += ["", "* the loop that ran farthest from the planned cycles, a short one before a long one"]
+        lines += pick("fewest", [f"cycles_{loop.name}" for loop in self.loops], False)
+        lines += pick("most", [f"cycles_{loop.name}" for loop in self.loops], True)
+        lines += ["let cycles = fewest", "if fewest eq planned", "  let cycles = most", "end"]
         lines += [
             "print " + " ".join(f"cycles_{loop.name}" for loop in self.loops) + " cycles",
             "",

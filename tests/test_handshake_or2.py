@@ -28,6 +28,7 @@ SLOW = bench.Bench([bench.Loop("a", "slow"), bench.Loop("b", "slow")], codes=((0
 FAST = bench.Bench([bench.Loop("b", "fast")])
 EARLY = bench.Bench([bench.Loop("a", "fast")], codes=((0, 0),))
 WEAKEST = bench.Bench([bench.Loop("a", "fast")], codes=((1, 0),))
+KICKED = bench.Bench([bench.Loop("a", "fast"), bench.Loop("b", "fast")], codes=((0, 0),))
 
 
 def limit(figure, side):
@@ -152,7 +153,7 @@ def test_counter_order_is_enforced():
 
 
 def test_limits_match_the_bench():
-    assert limit("handshake_or2.cycles", "min") == len(bench.CODES)
+    assert limit("handshake_or2.cycles", "max") == len(bench.CODES)
     assert limit("handshake_or2.delay_ns", "max") == 50
     assert "phase=50n" in bench.DECK.read_text()
     with pytest.raises(ValueError):
@@ -265,16 +266,19 @@ def test_output_is_the_worst_stall(tmp_path, leaks, state, other, low, high):
     assert figures["errors"] == 0
 
 
-# a current that Q_F cannot overcome makes one loop lose its only cycle, and then only the cycles are printed
-@pytest.mark.parametrize("load, counts", [
-    ("cslow q_f_afirst_sinkslow 0 10p\nislow q_f_afirst_sinkslow 0 dc 200u", (0, 1, 0)),
-    ("cslow q_f_bfirst_sinkslow 0 10p\nislow q_f_bfirst_sinkslow 0 dc 200u", (1, 0, 0)),
+# a current that Q_F cannot overcome makes one loop lose its only cycle, and a kick that flips S_T
+# before the first code arrives gives one loop a cycle more; either way only the cycles are printed
+@pytest.mark.parametrize("deck, load, counts", [
+    (SLOW, "cslow q_f_afirst_sinkslow 0 10p\nislow q_f_afirst_sinkslow 0 dc 200u", (0, 1, 0)),
+    (SLOW, "cslow q_f_bfirst_sinkslow 0 10p\nislow q_f_bfirst_sinkslow 0 dc 200u", (1, 0, 0)),
+    (KICKED, "ikick xafirst_sinkfast.s_t 0 pwl(0 0 50n 0 51n 50u 61n 50u 62n 0)", (2, 1, 2)),
+    (KICKED, "ikick xbfirst_sinkfast.s_t 0 pwl(0 0 50n 0 51n 50u 61n 50u 62n 0)", (1, 2, 2)),
 ])
-def test_cycles_is_the_loop_with_fewest(tmp_path, load, counts):
-    log, problems = simulate(SLOW.deck(), SCHEMATIC, tmp_path, load)
+def test_cycles_is_the_loop_farthest_from_the_plan(tmp_path, deck, load, counts):
+    log, problems = simulate(deck.deck(), SCHEMATIC, tmp_path, load)
     assert not problems
-    names = ("cycles_afirst_sinkslow", "cycles_bfirst_sinkslow", "cycles")
-    assert limit("handshake_or2.cycles", "min") == len(bench.CODES)
+    names = [f"cycles_{loop.name}" for loop in deck.loops] + ["cycles"]
+    assert limit("handshake_or2.cycles", "min") == limit("handshake_or2.cycles", "max") == len(bench.CODES)
     assert tuple(figures(log)[name] for name in names) == counts
     assert set(figures(log)) == set(names)
     assert "a loop ran other than 1 cycles" in log
