@@ -18,7 +18,17 @@ fall       delay from ``ack`` rising to ``out`` falling
 ramp       rise and fall time of ``out``, 0 to ``vdd``
 =========  ===============================================================
 
-A later cell reuses the responder for each input and for Rack, and adds its own stress sources and measurements.
+The dual-rail stages use three further parts of the same file. Each source drives one dual-rail input and its validity signal from the stage's LACK, the sink drives RACK from the stage's output rails, and a counter chooses the code that the sources drive in each cycle.
+
+=========  ============================  =======================================================================
+part       ports                         behaviour
+=========  ============================  =======================================================================
+hs_source  ack go code late t f valid    While ``go`` is high, the rail that ``code`` selects (``t`` for high, ``f`` for low) rises ``rise`` after ``ack`` rises and falls ``fall`` after ``ack`` falls. ``valid`` follows that rail at once, or ``lag`` later on both edges while ``late`` is high.
+hs_sink    t f out                       ``out`` is the NOR of ``t`` and ``f`` after ``delay`` on both edges, so it is high from the start.
+hs_code    ack a b odd even              ``a`` and ``b`` start at ``first`` and ``second`` and step through 00, 10, 11 and 01, ``step`` after each rise of ``ack``. ``odd`` is the XOR of ``a`` and ``b``, and ``even`` is its inverse.
+=========  ============================  =======================================================================
+
+The counter must not change ``code`` or ``late`` while a source holds its data or its delayed validity high. Its ``step`` is therefore longer than the ``lag`` of the sources and shorter than their shortest ``rise``. A first version changed them as LACK rose, while the delayed validity of a source was still high, and the source raised its validity again for 10 ns.
 
 Handshake bench of C2_X1
 ------------------------
@@ -279,3 +289,219 @@ Not run
 ~~~~~~~
 
 The extracted netlist of ASVHB_OR2 did not exist when these figures were taken, so ``python3 studies/asvhb_sizing.py table --extracted`` and the rows on the extracted netlist were not run, and every figure above is from the schematic. The hand check reads the schematic only. The bench was not run at the ff corner or over mismatch. The grouping of states was checked at ss, 125 C and 0.6 V only.
+
+Handshake bench of ASVHB_OR2
+----------------------------
+
+``benches/handshake_or2.sp`` closes four four-phase loops, each around its own ASVHB_OR2. In each loop one source drives A with LVALA, a second source drives B with LVALB, and a sink drives RACK from Q_T and Q_F, all from the parts of the handshake environment. Each source reacts to the stage's LACK, so it returns its input to null once LACK falls and drives the next code once LACK rises. The sink lowers RACK once the output is valid and raises it once the output is null. The deck is written by ``python3 benches/handshake_or2.py``, which also checks the committed deck with ``--check``.
+
+RST_N is low from the start and rises at 10 ns, and the sources start at 20 ns. Every loop therefore leaves reset with both inputs null and RACK high, and holds the null output by its hold-0 sections alone until the first code arrives. A counter in each loop steps the code after every return to null, through A, B = 00, 10, 11 and 01 and back to 00. Each loop runs five cycles, so every code is driven in every loop, and the loops of the slow sink also meet 00 with RACK low.
+
+Loops
+~~~~~
+
+The two sources of a loop respond after different delays, so one input is raised first and also nulled first on every edge. The sink responds either before both sources or after both, so RACK moves before the validity inputs in two loops and after them in the other two.
+
+================  ===========  ======  ======  ======  ================================
+loop              first input  first   second  sink    validity after its data on codes
+================  ===========  ======  ======  ======  ================================
+afirst_sinkfast   A            middle  long    short   10, 01
+bfirst_sinkfast   B            middle  long    short   00, 11
+afirst_sinkslow   A            short   middle  long    10, 01
+bfirst_sinkslow   B            short   middle  long    00, 11
+================  ===========  ======  ======  ======  ================================
+
+In the other cycles each validity input moves with its data. With the fast sink the validity of the last input rises 10 ns after its data at most, while RACK cannot fall earlier than 20 ns after the output is valid, so every validity input rises before RACK can fall, as the section Validity output of *Cells* requires.
+
+Stalls
+~~~~~~
+
+Between two edges of the environment a loop rests in a stall, in which the stage must hold both storage nodes. Each stall is opened and closed by edges of the environment, never by the stage's own output.
+
+====  ============  =====================  ====================  ======  ===========================  ======================  ============================================================
+sink  stall         inputs                 RACK                  output  opened by                    closed by               storage nodes held by
+====  ============  =====================  ====================  ======  ===========================  ======================  ============================================================
+fast  idle          both null              1                     null    RACK rising, or RST_N        first input valid       hold 0 of both rails
+fast  arriving      first valid            1                     null    first input valid            second input valid      hold 0 of both rails
+fast  acknowledged  both valid             0                     valid   RACK falling                 first input null        hold 1 through LVALA or LVALB, and hold 0 through RACK
+fast  leaving       second valid           0                     valid   first input null             second input null       hold 1 through the validity input of the second input alone
+slow  arriving      first valid            1 in cycle 1, else 0  null    first input valid            second input valid      hold 0, through RACK where it is low
+slow  waiting       both valid             0                     null    second input valid           RACK rising             hold 0 through RACK
+slow  leaving       second valid           1                     valid   first input null             second input null       hold 1 through RACK and the validity input of the second input
+slow  drained       both null              1                     valid   second input null            RACK falling            hold 1 through RACK alone
+====  ============  =====================  ====================  ======  ===========================  ======================  ============================================================
+
+A state is named by the codes of A and B, RACK and the output, for example ``atbn_r1_qn`` for A_T valid, B null, RACK high and both output rails low. The five cycles of the four loops stall in 31 states, which are all the states that any code, input order and sink give. They include the weakest keeper state of the keeper bench (``atbn_r1_qn``, with the true rail held by its four-device hold-0 stack) and the six states in which hold 1 rests on one validity input alone (the leaving stalls of the fast sink).
+
+A behavioural current source into each of S_T and S_F applies the stress towards the rail that the node does not hold. It is 10 nA × tanh((VDD/2 − Q)/(VDD/20)), where Q is the output rail of the node, so it lies within 0.1 % of 10 nA while Q is within 30 % of the supply from its rail.
+
+Loop timing
+~~~~~~~~~~~
+
+=========  =======  ====================================================================
+parameter  value    meaning
+=========  =======  ====================================================================
+short      20 ns    delay of the fast sink, and of the first source with the slow sink
+middle     250 ns   delay of the first source with the fast sink, and of the second with the slow sink
+long       480 ns   delay of the second source with the fast sink, and of the slow sink
+lag        10 ns    delay of a late validity input after its data, on both edges
+step       15 ns    delay of the code counter after LACK rises
+phase      50 ns    time allowed for one output transition
+ramp       0.1 ns   rise and fall time of every input
+release    10 ns    time at which RST_N rises
+start      20 ns    time at which the sources start
+stress     10 nA    leakage stress into S_T and S_F
+cload      5 fF     load on Q_T, Q_F, LACK and RVALQ
+=========  =======  ====================================================================
+
+Every stall lasts middle − short or long − middle, which is 230 ns, except the first idle stall, which lasts from 10 ns to 270 ns. A stall between an edge of a source and an edge of the sink differs from 230 ns by the delay from the output rails to LACK, because the sink reads the rails and the sources read LACK. The run stops at start + 10 × (long + lag + phase), which is 5420 ns, so the five cycles of a loop complete only if its transitions take no more than a phase each on average, and a sixth can never fit. The phase was set from the slowest point, ss at −40 C and 0.6 V, where the worst delay on the extracted netlist is 25.0 ns, so a transition there may take twice as long before the bench fails. Time steps may grow to 5 ns in the stalls, and reltol is 1e-4, as in the bench of C2_X1.
+
+Figures
+~~~~~~~
+
+An evaluation starts at the second input's data edge, or at RACK rising where the slow sink raises RACK after both inputs. A return to null starts at the last validity input falling with the fast sink, and at RACK falling with the slow sink. Each transition ends at the edges of Q_T or Q_F, LACK and RVALQ that follow, all at half the supply.
+
+==================  ====  ==============================================================================================
+figure              unit  definition
+==================  ====  ==============================================================================================
+stall_STATE_ns      ns    least time between the two edges of the environment that open and close the stall
+droop_STATE_pct     %     largest departure of S_T or S_F from its rail towards the other rail, at any time in the stall
+held_STATE_pct      %     larger departure of S_T and S_F from their rails 10 ns before the stall ends
+output_STATE_pct    %     largest departure of Q_T, Q_F, LACK or RVALQ from its level, from 5 ns after the last edge that opens the stall to 1 ns before its end
+cycles_LOOP               returns of the output to null, counted as falls of the greater of Q_T and Q_F
+delay_LOOP_ns       ns    longest delay from the edge that starts a transition to the output edges that end it
+errors_LOOP               stalls in which an output is more than half the supply from its level, and 1 more if Q_T and Q_F were both above half the supply at any time
+==================  ====  ==============================================================================================
+
+Each state figure is the worst over every loop and cycle that stalls in the state. A departure beyond the held rail is not counted, because it drives the node away from the other rail. The expected level of each output comes from the code of the cycle, so a wrong code is an error in each stall with a valid output, and an output that rises before the second input arrives is an error in the arriving stall. The rows of the specification judge the worst of all states and loops:
+
+==========  ====  ===========================================================================  ================
+figure      unit  definition                                                                   limit
+==========  ====  ===========================================================================  ================
+cycles            cycles of the loop that ran farthest from the plan, a short loop first       exactly 5
+delay_ns    ns    greatest ``delay_LOOP_ns``                                                   at most 50
+stall_ns    ns    least ``stall_STATE_ns``                                                     at least 200
+droop_pct   %     greatest ``droop_STATE_pct``                                                 at most 10
+output_pct  %     greatest ``output_STATE_pct``                                                at most 10
+errors            sum of ``errors_LOOP``                                                       at most 0
+held_pct    %     greatest ``held_STATE_pct``                                                  none
+==========  ====  ===========================================================================  ================
+
+The edges are found by their index in the run, so they are measured only when every loop ran exactly five cycles. Otherwise only the cycles are printed, and the log says that a loop ran other than the planned cycles. Every measure is first set to −1e30, and if any of them kept that value, no figure is printed and the log says how many measures failed, as in the bench of C2_X1.
+
+``python3 benches/handshake_or2.py --stalls FOLDER`` lists every stall of a run of the committed bench, worst droop first, from the ``run.sp`` and ``run.log`` that signoff leaves in FOLDER. Each line gives the droop, the node, the state, the loop, the cycle, whether the validity inputs were late, the edge that opened the stall and the time of the peak after that edge.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim signoff/snugring.toml handshake_or2 --corner C --at vdd=V --at temp=T``, run once for each point on 2026-12-20 on the extracted netlist of ASVHB_OR2 as drawn at commit e922151, with the bench of commit 30b2b43. Every row passed at every point except the droop rows, which failed at all six.
+
+==============  ======  ========  =========  ========  ========  =========  ======
+point           cycles  delay     stall      droop     held      output     errors
+==============  ======  ========  =========  ========  ========  =========  ======
+tt 25 C 1.2 V   5       0.422 ns  229.89 ns  11.66 %   0.017 %   0.00045 %  0
+tt 25 C 0.6 V   5       5.70 ns   228.72 ns  14.76 %   0.192 %   0.0031 %   0
+ss 125 C 1.2 V  5       0.539 ns  229.87 ns  12.39 %   0.022 %   0.00052 %  0
+ss 125 C 0.6 V  5       6.55 ns   228.64 ns  14.83 %   0.243 %   0.0052 %   0
+ss −40 C 1.2 V  5       0.502 ns  229.87 ns  10.71 %   0.018 %   0.00067 %  0
+ss −40 C 0.6 V  5       24.99 ns  224.41 ns  15.16 %   0.636 %   0.054 %    0
+==============  ======  ========  =========  ========  ========  =========  ======
+
+The greatest held droop is in ``atbn_r1_qn`` at every point, the weakest keeper state of the keeper bench. The worst delay at ss, −40 C and 0.6 V is RVALQ rising after an evaluation, 25.0 ns after the second input, where Q rises after 18.6 ns.
+
+Each run took 37.6 to 43.8 s of CPU time, measured by running the decks that signoff wrote again under ``/usr/bin/time``, two at a time, on 2026-12-20. The run at ss, −40 C and 0.6 V took 41.3 s, and 30.9 s when it ran alone on the machine earlier that day with the bench of commit ffe7d45, which differs only in the pick of the cycles. The six points take about 4 CPU-minutes.
+
+With time steps of at most 0.2 ns and reltol at 1e-5, the run at ss, −40 C and 0.6 V took 127 s and gave a worst droop of 15.20 %, against 15.16 % with the settings of the bench. The held droop of every state agreed within 0.0001 points, the delays within 0.02 ns and the stalls within 0.7 ns. The droop of the states with smaller steps differed by up to 1.4 points (``anbf_r0_qf``, 6.17 % against 7.53 %), because the peak of a short step at an input edge can fall between the time points of the bench.
+
+Droop at the input edges
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The droop rows fail because a storage node steps towards the other rail for a moment when an input edge opens a stall. The keepers then restore it, and the held droop of every state stays below 0.64 %. The list of stalls gives the following states above the limit, all opened by the fall of B_F together with LVALB, in cycles whose validity moves with its data. In each of them the node that dips is the storage node of the null rail, which hold 0 keeps high, and the peak comes 0.05 to 0.06 ns after the edge.
+
+===========  ====  ================  =====  ========  ========  ========  ========  ========  ========
+state        node  loop              cycle  tt 1.2 V  tt 0.6 V  125 C     125 C     −40 C     −40 C
+                                                                1.2 V     0.6 V     1.2 V     0.6 V
+===========  ====  ================  =====  ========  ========  ========  ========  ========  ========
+atbn_r0_qt   S_F   bfirst_sinkfast   2      11.66 %   14.76 %   12.39 %   14.83 %   10.71 %   15.12 %
+atbn_r1_qt   S_F   bfirst_sinkslow   2      8.56 %    14.01 %   9.62 %    14.12 %   9.08 %    15.16 %
+anbn_r1_qf   S_T   afirst_sinkslow   1, 5   9.29 %    13.38 %   9.99 %    13.42 %   9.70 %    14.44 %
+===========  ====  ================  =====  ========  ========  ========  ========  ========  ========
+
+The Metal2 of B_F and LVALB runs beside that of both storage nodes. The extracted netlist couples B_F to S_F by 0.589 fF and to S_T by 0.585 fF, and LVALB to S_F by 0.411 fF and to S_T by 0.435 fF. A copy of the extracted netlist without these four capacitors was run through the committed bench with ngspice on 2026-12-20. At tt, 25 C and 1.2 V, ``atbn_r0_qt`` fell from 11.66 % to 6.60 % and the worst droop of any state to 7.49 %. At ss, −40 C and 0.6 V, ``atbn_r0_qt`` fell to 5.52 %, and the worst droop of any state was 10.48 %, in ``afbt_r0_qt`` at the falling RACK. Where the validity input of B lags its data by 10 ns, the two steps come apart, and ``afbn_r0_qf`` (B_F and LVALB falling 10 ns apart) reaches 7.13 % at tt, 25 C and 1.2 V, with its peak at the edge of LVALB.
+
+The falling RACK gives the second largest step. In the acknowledged stalls of the fast sink, RACK falls with both validity inputs high, and the storage node of the null rail dips by 7.0 % to 8.9 % on the extracted netlist and by up to 11.1 % on the schematic, which has less capacitance on the node. The node between the LVALB and RACK devices of the pre-charge stack (pt2, pf2) floats above VDD at that moment (0.73 to 0.77 V in a run at ss, −40 C and 0.6 V of an earlier version of the bench with the same loops, whose waveforms were written out), so the step comes from the falling gate of the 1.0 um pre-charge PMOS on RACK (XPT3, XPF3) and not from a discharged node. In a copy of the schematic with XPT3 and XPF3 at 0.3 um, the loop ``bfirst_sinkfast`` alone gave 3.66 % in ``afbf_r0_qf`` at tt, 25 C and 1.2 V, against 10.88 % with the drawn widths. This step depends on the codes before it, because they set the charge on the floating nodes, and it lay between 10.1 % and 11.1 % in the runs of one loop and of all four on the schematic.
+
+The schematic and the layout of the stage are unchanged. The rows ``handshake_or2_droop_tt`` and ``handshake_or2_droop_ss`` stay as the specification gives them.
+
+Check against the keeper bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held droop of the weakest keeper state was compared with the critical current of the keeper bench, which is the current into S at which the node moves 10 % of the supply. For a keeper that conducts in proportion to the droop, 10 nA would move the node by 10 % × 10 nA / I_crit. A second estimate is the droop at the operating point of the stage in the same state, with 10 nA drawn from S_T.
+
+At ss, −40 C and 0.6 V the keeper bench gives 92.18 nA for ``t0_atbn_v11_r1`` on the schematic and on the extracted netlist. The proportional estimate is therefore 1.085 %.
+
+==========================  =====================  =========
+source                      netlist                droop
+==========================  =====================  =========
+proportional estimate       either                 1.085 %
+operating point             schematic              0.6046 %
+handshake, ``atbn_r1_qn``   schematic (one loop)   0.629 %
+handshake, ``atbn_r1_qn``   extracted              0.636 %
+==========================  =====================  =========
+
+The held droop lies within 4 % of the operating point, and at 0.58 of the proportional estimate. The keeper stack conducts 10 nA at 3.63 mV, or 2.76 uS, but 92 nA at 60 mV, or 1.54 uS, because the current of its devices, which run near their threshold at this point, grows less than in proportion to the voltage across them. A bench that doubled or halved the stress would leave both bands. ``tests/test_handshake_or2.py`` runs the check at ss, −40 C and 0.6 V on the schematic with the loop ``afirst_sinkfast`` at code 10, the keeper bench cut to the one path and the operating point, and requires the held droop within 10 % of the operating point and between 0.5 and 1 times the proportional estimate. The figures of the schematic come from a script that ran the same three decks on 2026-12-20, the extracted figure from the results above, and the critical current of the extracted netlist from ``signoff sim signoff/snugring.toml keeper_or2 --corner ss --at vdd=0.6 --at temp=-40`` on the same day.
+
+Hold-0 fault
+~~~~~~~~~~~~
+
+``tests/faults/hold0_removed.patch`` removes XPT5 and XPF5, the PMOS gated by Q_T and Q_F that join the hold-0 networks to S_T and S_F, from the schematic and from the layout recipe. XPT3 then draws the S_T contacts that it shared with XPT5, so that the layout still matches the schematic. In a copy with the patch applied, ``python3 -m snugring.devices ASVHB_OR2 && python3 cells/ASVHB_OR2/layout.py && signoff extract signoff/snugring.toml ASVHB_OR2`` succeeded on 2026-12-20.
+
+The same ``signoff sim`` commands as above, run in that copy on the same day, gave:
+
+==============  ==========================  =======  ========  ======
+point           cycles (loops)              droop    output    errors
+==============  ==========================  =======  ========  ======
+tt 25 C 1.2 V   5                           105.9 %  102.2 %   34
+tt 25 C 0.6 V   6 (6, 5, 5, 6)              none     none      none
+ss 125 C 1.2 V  5                           106.8 %  100.8 %   36
+ss 125 C 0.6 V  6 (6, 6, 5, 6)              none     none      none
+ss −40 C 1.2 V  5                           105.7 %  102.0 %   35
+ss −40 C 0.6 V  11 (11, 6, 5, 5)            none     none      none
+==============  ==========================  =======  ========  ======
+
+The fault is caught at all six points. At 1.2 V the null storage nodes flip under the stress, and the droop, output and errors rows fail. At 0.6 V they flip soon enough for the stage to return to null and evaluate again on the same code, so two or three loops run extra cycles, the cycles rows fail and every other row fails for want of a value.
+
+The ``[[fault]]`` entry names ``spec:handshake_or2_errors_tt``. signoff's fault check requires the named row to pass without the fault, and the droop rows fail on the correct stage. ``signoff run --only faults`` on 2026-12-20, with the bench of commit ffe7d45 and a configuration that held only this fault, once against ``handshake_or2_droop_tt`` and once against ``handshake_or2_errors_tt``, reported the first as unable to catch anything and passed the second, caught by the value 34 at 1.2 V and by the missing value at 0.6 V.
+
+Tests
+~~~~~
+
+``tests/test_handshake_or2.py`` runs short decks that ``benches/handshake_or2.py`` writes with fewer loops or codes, with ngspice at tt, 25 C and 1.2 V on the schematic, and on copies in ``tests/cases/handshake_or2/``. Each change below is a resistor, a capacitor or a current source added to the deck, or a source delay edited in its text. The figures come from ``python3 -m pytest -q tests/test_handshake_or2.py`` and a script that ran the same cases and printed their figures, both on 2026-12-20.
+
+===========================================================================  ==============================================================================
+case                                                                         result
+===========================================================================  ==============================================================================
+loop ``bfirst_sinkfast`` through every code                                  5 cycles, no error, droop 10.88 %, a listed miss (strict xfail)
+56 kOhm from S_F of ``afirst_sinkslow`` to VDD, 100 kOhm in the other        ``droop_anbn_r1_qf_pct`` 10.07 % from the first loop, just past the limit
+100 kOhm in ``afirst_sinkslow``, 56 kOhm in ``bfirst_sinkslow``              ``droop_anbn_r1_qf_pct`` 10.07 % from the second loop
+100 kOhm to VDD in ``afirst_sinkslow``, 100 kOhm to VSS in the other         ``droop_anbf_r1_qn_pct`` 11.26 % is the worst, the next is 5.60 %
+second source of ``afirst_sinkslow`` 30.1 ns faster, of the other 25 ns      ``stall_afbn_r1_qn_ns`` 199.9 ns is the least, ``stall_anbf_r1_qn_ns`` 205 ns
+the same, with the loops swapped                                             ``stall_anbf_r1_qn_ns`` 199.9 ns is the least
+8.3 pF and 100 uA drawn from Q_F of ``afirst_sinkslow``, 3 pF on the other   ``delay_ns`` 50.27 ns from the evaluation of the first loop, the other 9.21 ns
+5 pF and 100 uA fed into Q_F of ``bfirst_sinkslow``, 3 pF on the other       ``delay_ns`` 22.01 ns from the return of the second loop, the other 9.23 ns
+9.9 kOhm from Q_T of ``afirst_sinkslow`` to VDD, 50 kOhm in the other        ``output_pct`` 10.13 %, the other loop's states 1.94 %
+50 kOhm in ``afirst_sinkslow``, 20 kOhm in the other                         ``output_pct`` 4.87 % from the second loop, the first 1.94 %
+10 pF and 200 uA drawn from Q_F of one slow-sink loop                        that loop 0 cycles, the other 1, ``cycles`` 0, in both orders
+a 50 uA pulse of 10 ns from S_T of one fast-sink loop before the first code  that loop 2 cycles, the other 1, ``cycles`` 2, in both orders
+time of one held sample moved past the end of the run                        1 failed measure, only the cycles printed
+``ASVHB_OR2_no_hold0.spice`` (XPT5 and XPF5 removed)                         droop 103 %, held 99.996 %, 6 errors
+``ASVHB_OR2_early.spice`` (false rail evaluates on A_F alone)                1 error, ``output_afbn_r1_qn_pct`` 100.4 %
+``ASVHB_OR2_no_storage.spice`` (S_T named otherwise), missing cell file      the run fails
+===========================================================================  ==============================================================================
+
+The tests further check that the committed bench is the one that the generator writes, that its 31 states are all those of every code, input order and sink, that every code runs with and without late validity for each sink, that the counter refuses a code out of its order, that the list of stalls puts the worst first in both orders and fails on an incomplete log, and the keeper droop check above. The whole file took 45 s on one core.
+
+Not run
+~~~~~~~
+
+The bench was not run at the ff corner or over mismatch. No run asserts RST_N while the inputs hold a valid code, which is the reset bench of the stage, and no run ramps the supply. ``signoff run`` with the new rows was not run in full, only ``signoff sim`` at each point and ``signoff run --only faults`` with a reduced configuration. That fault check used 10.7 CPU-minutes in 3.0 minutes of wall time, so signoff ran several ngspice processes at once, which it chooses itself. The test cases and the analysis of the steps were run at the points named above only. The fix of the droop at the input edges is left to the design of the stage.

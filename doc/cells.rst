@@ -98,7 +98,7 @@ The gate area of INV_X1 A follows from its devices as 0.74 um × 0.13 um + 1.12 
 State-holding cells
 -------------------
 
-Cells that hold state (the C-elements, the completion detector, the ASVHB stages, MUTEX and WCHB_OR2) are judged by a handshake bench that raises and nulls each input separately, in every order. The Monte Carlo bench, which is not built yet, is to drive them the same way. Of these cells C2_X1 and ASVHB_OR2 are drawn, and only C2_X1 has its handshake bench so far. The handshake bench of ASVHB_OR2 is not built yet. The bench stalls in every partial state, with some inputs valid and the others null, and again with some inputs nulled and the others still valid. During each stall the bench's leakage stress is applied to each storage node, and the outputs and storage nodes must hold.
+Cells that hold state (the C-elements, the completion detector, the ASVHB stages, MUTEX and WCHB_OR2) are judged by a handshake bench that raises and nulls each input separately, in every order. The Monte Carlo bench, which is not built yet, is to drive them the same way. Of these cells C2_X1 and ASVHB_OR2 are drawn, and each has its handshake bench, described in *Benches of the state-holding cells*. The bench stalls in every partial state, with some inputs valid and the others null, and again with some inputs nulled and the others still valid. During each stall the bench's leakage stress is applied to each storage node, and the outputs and storage nodes must hold.
 
 A bench that moves a whole input code at once cannot reach the weakest keeper states, and it passes a stage that fires before all its inputs have arrived (*Design review findings*, section Second review, case R4).
 
