@@ -21,9 +21,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TYPICAL = ("tt", 1.2, 25)
 COLD = ("ss", 0.6, -40)
 
-# short decks keep each run to a few seconds; the two loops of the slow sink share the state with
-# both inputs null and the output valid, and every loop of one fast sink takes one fifth of the time
-# of the committed bench, because the loops of a deck share their time steps
+# short decks keep each run to a few seconds, because every loop of a deck takes the time steps of
+# all the others, and four loops run about ten times as long as one
+# the two loops of the slow sink share the state with both inputs null and the output valid
 SLOW = bench.Bench([bench.Loop("a", "slow"), bench.Loop("b", "slow")], codes=((0, 0),))
 FAST = bench.Bench([bench.Loop("b", "fast")])
 EARLY = bench.Bench([bench.Loop("a", "fast")], codes=((0, 0),))
@@ -181,9 +181,9 @@ def test_correct_stage_figures_are_the_worst_state(correct):
         assert 0 < correct[f"held_{state}_pct"] <= correct[f"droop_{state}_pct"]
 
 
-@pytest.mark.xfail(strict=True, reason="when RACK falls with both validity inputs high, the pre-charge stack "
-                                       "shares its charge with the storage node that holds the output valid, "
-                                       "10.9 % of VDD on the schematic in this loop")
+@pytest.mark.xfail(strict=True, reason="when RACK falls with both validity inputs high, the pre-charge PMOS on "
+                                       "RACK couples the edge into the storage node of the null rail, 10.9 % of "
+                                       "VDD on the schematic in this loop")
 def test_correct_stage_stays_within_the_droop_limit(correct):
     assert correct["droop_pct"] <= limit("handshake_or2.droop_pct", "max")
 
@@ -194,6 +194,7 @@ def test_stage_without_hold_0_droops_and_fails_its_logic(tmp_path):
     figures = run(SLOW, CASES / "ASVHB_OR2_no_hold0.spice", tmp_path)
     assert figures["droop_pct"] > 30
     assert figures["held_pct"] > 30
+    assert figures["errors"] > 0
 
 
 def test_stage_that_fires_before_its_second_input_is_an_error(tmp_path):
