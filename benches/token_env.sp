@@ -4,8 +4,15 @@
 * once lack falls, and stops after the number of tokens given (1 or 2); bit picks the rail.
 * out_t, out_f and valid swing from 0 to v(supply), so they follow a ramping supply
 .subckt token_source lack go bit supply out_t out_f valid params: tokens=1 rise=1n fall=1n lag=1p ramp=0.1n
-aread [lack go bit] [dlack dgo dbit] token_read
-.model token_read adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+
+* lack and bit are read at half of v(supply) and go at half of vdd
+* a fixed threshold on lack chattered while a ramping supply passed it, because lack follows the supply in reset
+black lack_share 0 v = v(lack) / max(v(supply), {vdd/100})
+bbit bit_share 0 v = v(bit) / max(v(supply), {vdd/100})
+ashare [lack_share bit_share] [dlack dbit] token_share
+.model token_share adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+ago [go] [dgo] token_go
+.model token_go adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
 * count the tokens taken, each at a fall of lack
 anot dlack dtaken token_not
@@ -34,8 +41,9 @@ bvalid valid 0 v = v(lvalid) * v(supply)
 
 * bit that changes on every fall of valid, while the source is null
 .subckt token_toggle valid supply bit params: first=0
-aread [valid] [dvalid] toggle_read
-.model toggle_read adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+bvalid valid_share 0 v = v(valid) / max(v(supply), {vdd/100})
+aread [valid_share] [dvalid] toggle_read
+.model toggle_read adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 anot dvalid dnull toggle_not
 .model toggle_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 aflip dnext dnull null null dbit dnext toggle_flip
@@ -48,8 +56,11 @@ bbit bit 0 v = v(lbit) * v(supply)
 * sink: rack falls once valid is high and rises once it is low; rack is high before go rises,
 * as from a consumer held in reset
 .subckt token_sink valid go supply rack params: rise=1n fall=1n ramp=0.1n
-aread [valid go] [dvalid dgo] sink_read
-.model sink_read adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+bvalid valid_share 0 v = v(valid) / max(v(supply), {vdd/100})
+aread [valid_share] [dvalid] sink_read
+.model sink_read adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+ago [go] [dgo] sink_go
+.model sink_go adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 aack [dvalid dgo] dack sink_ack
 .model sink_ack d_nand(rise_delay={rise} fall_delay={fall})
 adrive [dack] [lack] sink_drive
