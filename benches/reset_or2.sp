@@ -3,7 +3,9 @@
 
 * timing
 * every transition is allowed one phase, and reset is held for hold after it is asserted
-.param phase=20n hold=1u skew=50n ramp=0.1n drain=300n cload=5f
+* at ss, -40 C and 0.6 V the extracted stage takes 25 ns from RST_N falling to LACK high and
+* 22 ns from RST_N rising to LACK falling, so a phase is twice that and the skew two phases
+.param phase=50n hold=1u skew=100n ramp=0.1n drain=300n cload=5f
 .param start=5n on={start + 2*phase} assert={on + 2*phase} release={assert + hold}
 .param null={release + 2*phase} tstop={release + drain}
 .csparam vsupply={vdd}
