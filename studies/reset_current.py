@@ -15,9 +15,15 @@ DEFAULT_WORK = "build/reset_current"
 VDD = 1.2
 POINTS = (("tt", 25), ("ss", 125), ("ss", -40))
 
-# codes held at the inputs, as in the stages of the reset bench, with both validity inputs and
-# RACK high and RST_N low
-CODES = {"a0b0": (0, 1, 0, 1), "a0b1": (0, 1, 1, 0), "a1b0": (1, 0, 0, 1), "a1b1": (1, 0, 1, 0)}
+# A_T, A_F, B_T, B_F, LVALA and LVALB of the stages of the reset bench while reset is held, each
+# with RACK high and RST_N low: a valid code with its validity, or null inputs
+CODES = {
+    "a0b0": (0, 1, 0, 1, 1, 1),
+    "a0b1": (0, 1, 1, 0, 1, 1),
+    "a1b0": (1, 0, 0, 1, 1, 1),
+    "a1b1": (1, 0, 1, 0, 1, 1),
+    "null": (0, 0, 0, 0, 0, 0),
+}
 PORTS = ("A_T", "A_F", "B_T", "B_F", "LVALA", "LVALB", "RACK", "RST_N", "Q_T", "Q_F", "LACK", "RVALQ",
          "VDD", "VSS")
 NGSPICE_LIMIT_S = 300
@@ -80,8 +86,7 @@ def header(point, pdk_root):
 
 
 def levels(code):
-    a_t, a_f, b_t, b_f = CODES[code]
-    pins = dict(zip(PORTS[:8], (a_t, a_f, b_t, b_f, 1, 1, 1, 0)))
+    pins = dict(zip(PORTS[:8], (*CODES[code], 1, 0)))
     return {pin: value * VDD for pin, value in pins.items()}
 
 
