@@ -14,15 +14,19 @@ ashare [lack_share bit_share] [dlack dbit] token_share
 ago [go] [dgo] token_go
 .model token_go adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
-* count the tokens taken, each at a fall of lack
+* count the tokens taken, each at a fall of lack while it is presented
+* a fall of lack with no token presented, as in a supply ramp, counts nothing
 anot dlack dtaken token_not
 .model token_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-aone dhigh dtaken null null dlast dmore token_count
+acounted [dlast dpresent] dcounted token_or
+aone dcounted dtaken null null dlast dmore token_count
 .model token_count d_dff(clk_delay=1e-12 ic={2 - tokens})
-aspent dlast dtaken null null dspent dfresh token_spent
+aend [dlast dpresent] dend token_and
+aended [dspent dend] dended token_or
+aspent dended dtaken null null dspent dfresh token_spent
 .model token_spent d_dff(clk_delay=1e-12 ic=0)
-ahigh dhigh token_high
-.model token_high d_pullup(load=1e-12)
+.model token_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model token_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 
 apresent [dlack dgo dfresh] dpresent token_present
 .model token_present d_and(rise_delay={rise} fall_delay={fall})
