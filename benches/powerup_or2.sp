@@ -147,7 +147,7 @@ if lost eq 0
   print lack_after_reset_short_t_pct lack_after_reset_short_f_pct lack_after_reset_short_late_pct lack_after_reset_long_t_pct lack_after_reset_long_f_pct lack_after_reset_long_late_pct
   print handshake_errors_short_t handshake_errors_short_f handshake_errors_short_late handshake_errors_long_t handshake_errors_long_f handshake_errors_long_late
 else
-  echo powerup_or2: $&lost measures failed, so no figure is printed
+  echo powerup_or2: no figure is printed because $&lost measures failed
 end
 .endc
 .end

@@ -108,7 +108,7 @@ cqt_down2 qt_down2 0 {cload}
 cqf_down2 qf_down2 0 {cload}
 crvalq_down2 rvalq_down2 0 {cload}
 
-* reltol=1e-3 halves the run against 1e-4 and moves no level by more than 0.1 % of VDD
+* reltol=1e-3 halves the run against 1e-4, and moves the judged levels by less than 0.1 % of VDD
 .options reltol=1e-3
 .tran 0.1n {tstop} 0 5n
 
@@ -339,7 +339,7 @@ if lost eq 0
   print lack_in_reset_up1_pct lack_in_reset_up2_pct lack_in_reset_down1_pct lack_in_reset_down2_pct
   print evaluation_errors_a0b0 evaluation_errors_a0b1 evaluation_errors_a1b0 evaluation_errors_a1b1 evaluation_errors_nullt evaluation_errors_nullf
 else
-  echo reset_or2: $&lost measures failed, so no figure is printed
+  echo reset_or2: no figure is printed because $&lost measures failed
 end
 .endc
 .end
