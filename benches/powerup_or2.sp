@@ -107,9 +107,7 @@ foreach s short_t short_f short_late long_t long_f long_late
   meas tran rf find rail_f at=$&release
   meas tran l find lack at=$&release
   meas tran done when rack=$&half rise=last
-  if (rt eq void) | (rf eq void) | (l eq void) | (done eq void)
-    let lost = lost + 1
-  end
+  let lost = lost + (rt eq void) + (rf eq void) + (l eq void) + (done eq void)
   let rail_high = rt
   if rf gt rt
     let rail_high = rf

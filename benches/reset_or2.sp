@@ -180,9 +180,7 @@ foreach s a0b0 a0b1 a1b0 a1b1 nullt nullf
   meas tran l1 min lack from=$&reset_on to=$&on
   meas tran l2 min lack from=$&reset_held to=$&release
   meas tran c find supply at=$&settled
-  if (rt1 eq void) | (rf1 eq void) | (rt2 eq void) | (rf2 eq void) | (l1 eq void) | (l2 eq void) | (c eq void)
-    let lost = lost + 1
-  end
+  let lost = lost + (rt1 eq void) + (rf1 eq void) + (rt2 eq void) + (rf2 eq void) + (l1 eq void) + (l2 eq void) + (c eq void)
   let rail_high = rt1
   if rf1 gt rail_high
     let rail_high = rf1
@@ -209,9 +207,7 @@ foreach s a0b0 a0b1 a1b0 a1b1 nullt nullf
   * time from the assertion to LACK high
   let dr = void
   meas tran dr trig v(rst_n) val=$&half fall=1 targ lack val=$&half rise=1
-  if dr eq void
-    let lost = lost + 1
-  end
+  let lost = lost + (dr eq void)
   let resets[$&k] = dr * 1e9
 
   * rises of each rail in each window
@@ -239,9 +235,7 @@ let k = 0
 foreach s a0b0 a0b1 a1b0 a1b1
   let dt = void
   meas tran dt trig v(rst_n) val=$&half rise=2 targ v(lack_{$s}) val=$&half fall=2
-  if dt eq void
-    let lost = lost + 1
-  end
+  let lost = lost + (dt eq void)
   let releases[$&k] = dt * 1e9
   let k = k + 1
 end
@@ -269,15 +263,11 @@ foreach s up1 down2 up2 down1
   meas tran rt max rail_t from=$&from_time to=$&to_time
   meas tran rf max rail_f from=$&from_time to=$&to_time
   meas tran l min v(lack_{$s}) from=$&from_time to=$&to_time
-  if (rt eq void) | (rf eq void) | (l eq void)
-    let lost = lost + 1
-  end
+  let lost = lost + (rt eq void) + (rf eq void) + (l eq void)
   if k ge 8
     let kick = void
     meas tran kick min v(lack_{$s}) from=$&first_release to=$&kick_end
-    if kick eq void
-      let lost = lost + 1
-    end
+    let lost = lost + (kick eq void)
     let j = k - 8
     let kicks[$&j] = (vd - kick) / vd * 100
   end

@@ -279,3 +279,289 @@ Not run
 ~~~~~~~
 
 The extracted netlist of ASVHB_OR2 did not exist when these figures were taken, so ``python3 studies/asvhb_sizing.py table --extracted`` and the rows on the extracted netlist were not run, and every figure above is from the schematic. The hand check reads the schematic only. The bench was not run at the ff corner or over mismatch. The grouping of states was checked at ss, 125 C and 0.6 V only.
+
+Reset bench of ASVHB_OR2
+------------------------
+
+``benches/reset_or2.sp`` holds ten ASVHB_OR2. Six single stages are driven by fixed waveforms and show the stage in reset with each held code and with null inputs. Four more form two chains of two stages, driven by sources and sinks that react to the stages, and show the release of reset in both orders. Each stage has its own supply source, so that the supply current of a stage can be read alone.
+
+Token sources and sinks
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/token_env.sp`` holds the behavioural parts that drive the dual-rail inputs and RACK of an ASVHB stage. Every output is a logic level times ``v(supply)``, so the environment follows a ramping supply. LACK, the bit and the validity signal are read at half of ``v(supply)``, and ``go`` at half of ``vdd``. A first version read LACK at half of ``vdd``, and on the 100 us ramp LACK, which follows the supply in reset, chattered across that threshold and spent the token before the release.
+
+============  ======================================  ==============================================================
+subcircuit    ports                                   behaviour
+============  ======================================  ==============================================================
+token_source  lack go bit supply out_t out_f valid    presents a token on ``out_t`` (bit high) or ``out_f`` while
+                                                      ``lack`` and ``go`` are high, and returns it to null once
+                                                      ``lack`` falls
+token_toggle  valid supply bit                        inverts ``bit`` at every fall of ``valid``, while the source
+                                                      is null
+token_sink    valid go supply rack                    lowers ``rack`` once ``valid`` is high and raises it once
+                                                      ``valid`` is low, and holds it high before ``go`` rises
+============  ======================================  ==============================================================
+
+==========  =======================================================================
+parameter   meaning
+==========  =======================================================================
+tokens      tokens that a source sends, 1 or 2
+rise        delay from ``lack`` rising to the token (source), or from ``valid``
+            falling to ``rack`` rising (sink)
+fall        delay from ``lack`` falling to null (source), or from ``valid`` rising
+            to ``rack`` falling (sink)
+lag         delay of ``valid`` after the data rail rises
+ramp        rise and fall time of every output
+first       first bit of ``token_toggle``
+==========  =======================================================================
+
+A source counts a token when LACK falls while the token is presented. A fall of LACK with no token presented, as during a supply ramp, counts nothing.
+
+Single stages
+~~~~~~~~~~~~~
+
+The single stages share RST_N and RACK. RST_N is low from the start, is released after power-on, is asserted again once each stage holds a token, and is released after a hold of 1 us. RACK is high until the held codes have returned to null, then falls and rises once, so that each stage completes its handshake. The four stages named by their code hold that code, with both validity inputs high, from 5 ns to after the second release. The stages ``nullt`` and ``nullf`` take a token before the reset, see their inputs return to null with RACK still high, and so hold their token with null inputs when reset is asserted. After the release each is given a token of the other rail.
+
+=======  ===========================  ==============================  ===============================
+stage    inputs while reset is held   rail rising before the reset    rail rising after the release
+=======  ===========================  ==============================  ===============================
+a0b0     A=0, B=0, LVALA=LVALB=1      Q_F once                        Q_F once
+a0b1     A=0, B=1, LVALA=LVALB=1      Q_T once                        Q_T once
+a1b0     A=1, B=0, LVALA=LVALB=1      Q_T once                        Q_T once
+a1b1     A=1, B=1, LVALA=LVALB=1      Q_T once                        Q_T once
+nullt    null, LVALA=LVALB=0          Q_T once (A=1, B=1)             Q_F once (A=0, B=0)
+nullf    null, LVALA=LVALB=0          Q_F once (A=0, B=0)             Q_T once (A=1, B=1)
+=======  ===========================  ==============================  ===============================
+
+The times follow from the parameters of the deck:
+
+===============================================  =============================  ========
+event                                            time                           value
+===============================================  =============================  ========
+held codes and first tokens rise                 start                          5 ns
+RST_N released after power-on                    on = start + 2 × phase         105 ns
+first tokens of nullt and nullf return to null   on + phase                     155 ns
+RST_N asserted                                   assert = on + 2 × phase        205 ns
+RST_N released                                   release = assert + hold        1205 ns
+new tokens of nullt and nullf rise               release + phase                1255 ns
+held codes and new tokens return to null         release + 2 × phase            1305 ns
+RACK falls, and rises one phase later            release + 3 × phase            1355 ns
+end of the run                                   release + drain                1505 ns
+===============================================  =============================  ========
+
+=========  =======  ==========================================================
+parameter  value    meaning
+=========  =======  ==========================================================
+phase      50 ns    time allowed for one transition
+hold       1 us     time for which reset is held after the assertion
+skew       100 ns   time between the two releases of a chain
+drain      300 ns   time from the release to the end of the run
+ramp       0.1 ns   rise and fall time of every waveform
+cload      5 fF     load on each output that no stage of the bench drives
+=========  =======  ==========================================================
+
+The phase was set from the slowest point, ss at −40 C and 0.6 V. There the extracted stage takes 20.0 ns from RST_N falling to LACK at half the supply and about 25 ns to LACK at the supply, and 22.1 ns from RST_N rising to LACK falling. A first version with a phase of 20 ns read LACK at 63 % of the supply at the start of its window at that point. The run uses reltol = 1e-3, which halves its time against 1e-4 and moved the judged levels by less than 0.1 % of the supply on the schematic at tt, 25 C and 1.2 V.
+
+Chains
+~~~~~~
+
+Each chain holds two stages. The rails and RVALQ of stage 1 drive A_T, A_F and LVALA of stage 2, and the LACK of stage 2 is the RACK of stage 1. Sources that react to the LACK of stage 1 drive both of its inputs, a source that reacts to the LACK of stage 2 drives input B of stage 2, and a sink that reads the RVALQ of stage 2 drives its RACK. Every source sends two tokens. Input A of stage 1 is true and then false, and every input B is false, so each stage passes on the bit of A. The sources present their first tokens from 5 ns, while both stages are still in reset.
+
+Reset is released to one stage at 105 ns and to the other at 205 ns. In the chain ``up`` stage 1 is released first. It takes its token and holds it, because its RACK is the LACK of stage 2, which stays high in reset, so stage 2 sits in reset for 100 ns with a valid code at input A and RACK high. In the chain ``down`` stage 2 is released first and waits with B valid and A null until stage 1 is released.
+
+When the stage released first evaluates, its RACK gates couple into the LACK of the stage still held in reset and pull it down briefly. The bench prints the greatest such dip as ``lack_kick_pct``, which has no row. It lasts about 0.1 ns at tt, 25 C and 1.2 V, and its peak depends on the time step (9.2 % at that point with reltol = 1e-4 in a version of the bench with a 20 ns phase, against 4.6 % in the run below). The levels of a stage released second are therefore judged from one phase after the first release, and those of a stage released first from one phase after the start.
+
+Figures
+~~~~~~~
+
+While reset is held, the levels of the single stages are judged from one phase after the start to the power-on release, and from one phase after the assertion to the second release. A rail is judged by its distance from VSS, so that a small undershoot cannot give a negative figure. The supply current is read in two ways. ``reset_current_ua`` comes from an operating point, run before the transient, at which every source is at its dc value. That value is the level of the source while reset is held. ``hold_current_ua`` is the transient current 1 ns before the second release.
+
+=====================  ====  ======================================================================  ====================
+figure                 unit  definition                                                              limit
+=====================  ====  ======================================================================  ====================
+reset_current_ua       uA    greatest supply current of a single stage at the operating point        at most 1, at 1.2 V
+hold_current_ua        uA    greatest supply current of a single stage at the end of the hold        at most 1, at 1.2 V
+rails_in_reset_pct     %     highest rail of any stage while its reset is held, in percent of VDD    at most 10
+lack_in_reset_pct      %     lowest LACK of any stage while its reset is held, in percent of VDD     at least 90
+evaluation_errors            rises of each rail of each single stage that differ from the table      at most 0
+                             above, before the reset and after the release, and every rise while
+                             reset is held
+both_high                    times that both rails of any stage of the bench were high at once       at most 0
+chain_errors                 tokens that differ, rail by rail, between source A and stage 1 and      at most 0
+                             between the two stages, and between each source B and the stage it
+                             feeds, over both chains
+chain_tokens                 tokens delivered by stage 2, the lesser of the two chains               at least 2
+=====================  ====  ======================================================================  ====================
+
+The bench also prints each figure of each stage (for example ``reset_current_nullt_ua`` and ``rails_in_reset_up2_pct``), ``evaluations`` and ``evaluations_expected`` (rises after the release, counted and expected), ``reset_delay_ns`` (greatest delay from RST_N falling to LACK rising, both at half the supply), ``release_delay_ns`` (greatest delay from RST_N rising to LACK falling in the stages that hold a code) and ``lack_kick_pct``. These have no row.
+
+The limit of 1 uA is given at 1.2 V, so the two current rows run at 1.2 V only. A failed measure leaves its vector as it was, so every measured vector is set to −1e30 first, as in the benches of C2_X1. If any measure failed, no figure is printed and the log says how many failed.
+
+Reset current
+~~~~~~~~~~~~~
+
+The transient current at the end of the hold lies above the operating point, because the floating nodes of the evaluate stack (ft, et, nt1, nt2 and h1t of the true rail) were low when reset was asserted and still charge from S_T through the conducting evaluate devices. At ss, −40 C and 1.2 V the stages with a valid code drew 110 to 165 pA at the end of the hold against 26.8 to 27.5 pA at the operating point, while the stages with null inputs, whose evaluate stack is off, drew 40.9 and 44.8 pA against 41.1 pA. At ss, 125 C and 1.2 V the gap is 17 % at most. Both figures are judged.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner tt --at temp=25 -j 2`` and ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner ss -j 2`` on 2026-12-20, on the netlist that signoff extracted from the layout of ASVHB_OR2 as drawn at commit 66686f7. Every row of both benches was met at every point. Each single stage rose exactly once before the reset and once after the release, no stage had both rails high, and each chain delivered its two tokens with no error.
+
+==============  =========  =========  ===========  ===========
+point           current    current    rails in     LACK in
+                operating  end of     reset        reset
+                point      hold
+==============  =========  =========  ===========  ===========
+tt 25 C 1.2 V   376.1 pA   537.2 pA   0.0082 %     99.993 %
+tt 25 C 0.6 V   121.3 pA   328.8 pA   0.0029 %     99.994 %
+ss 125 C 1.2 V  1951 pA    2274 pA    0.0048 %     99.990 %
+ss 125 C 0.6 V  1173 pA    1479 pA    0.0026 %     99.999 %
+ss −40 C 1.2 V  41.10 pA   165.3 pA   0.0100 %     99.994 %
+ss −40 C 0.6 V  2.301 pA   119.2 pA   0.00042 %    100.000 %
+==============  =========  =========  ===========  ===========
+
+The currents at 0.6 V are printed but not judged. At 1.2 V the stages with null inputs draw the most at the operating point at 25 C and −40 C, and the stage with A=0 and B=0 at 125 C.
+
+==============  ===========  ===========  ==========
+point           reset        release      LACK kick
+                delay        delay
+==============  ===========  ===========  ==========
+tt 25 C 1.2 V   0.403 ns     0.369 ns     4.6 %
+tt 25 C 0.6 V   4.26 ns      5.07 ns      11.7 %
+ss 125 C 1.2 V  0.513 ns     0.472 ns     5.2 %
+ss 125 C 0.6 V  4.99 ns      5.83 ns      11.7 %
+ss −40 C 1.2 V  0.486 ns     0.440 ns     7.0 %
+ss −40 C 0.6 V  19.97 ns     22.12 ns     14.7 %
+==============  ===========  ===========  ==========
+
+The decks that signoff wrote were run again under ``/usr/bin/time`` on the same day, two at a time, while other jobs shared the machine. A reset run took 18.1 to 22.7 s of CPU time and a power-up run 12.8 to 15.4 s, so the twelve runs of both benches take about 210 CPU-seconds.
+
+Hand check of the reset current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No other check simulates the reset current, so it was compared with the currents of the stage's devices. ``PYTHONPATH=. python3 studies/reset_current.py`` takes the extracted netlist by default and works at 1.2 V at tt 25 C, ss 125 C and ss −40 C, for each held code and for null inputs. It makes three runs:
+
+1. One stage in reset at the operating point, with the inputs of a bench stage. Its supply current is the bench's figure for that stage.
+2. Every device of the stage alone, each terminal held by its own source at the voltage of its net in the first run. The current that a device draws from the nets fed by VDD (VDD and every inner net above half the supply) is the sum of its terminal currents on those nets. The sum over the devices is the second estimate. Each device is counted as on or off by its gate voltage.
+3. A hand sum from single devices at rail biases. Every net is taken at its nearest rail. Each device of the stage is matched with a device of its width alone, off with VDD across its channel, on with VDD across its gate oxide, or off with both diffusions at the other rail from its gate. Each case contributes the current that the single device draws from VDD. An off device whose low end floats between off devices (above 10 % of the supply) is the upper device of an off stack and is left out.
+
+On 2026-12-20 the study gave the following, in pA. The bench figure is ``reset_current_STAGE_ua`` of the runs above.
+
+==============  ======  =======  ========  ==================  ==================  ==================  ================
+point           stage   bench    devices   off devices         gates of on PMOS    gates of on NMOS    unit devices
+                        figure   alone
+==============  ======  =======  ========  ==================  ==================  ==================  ================
+tt 25 C 1.2 V   a1b1    330.08   330.08    193.73 (58.7 %)     77.03 (23.3 %)      59.32 (18.0 %)      350.90 (+6.3 %)
+tt 25 C 1.2 V   null    376.12   376.12    177.26 (47.1 %)     139.54 (37.1 %)     59.33 (15.8 %)      401.25 (+6.7 %)
+ss 125 C 1.2 V  a1b1    1944.62  1944.62   1881.35 (96.7 %)    37.00 (1.9 %)       26.27 (1.4 %)       2060.46 (+6.0 %)
+ss 125 C 1.2 V  null    1873.46  1873.46   1783.34 (95.2 %)    66.84 (3.6 %)       23.28 (1.2 %)       2130.63 (+13.7 %)
+ss −40 C 1.2 V  a1b1    27.509   27.509    0.932 (3.4 %)       16.84 (61.2 %)      9.74 (35.4 %)       30.65 (+11.4 %)
+ss −40 C 1.2 V  null    41.101   41.101    0.860 (2.1 %)       30.48 (74.2 %)      9.76 (23.7 %)       45.22 (+10.0 %)
+==============  ======  =======  ========  ==================  ==================  ==================  ================
+
+The devices alone add up to the stage's current within 2e-5 at every point and code, and the unit-device sums lie 5.6 % to 13.7 % above it. The other three valid codes lie within 2.7 % of a1b1 at each point. The unit-device sum is high for two reasons. The foot of the true rail has less than 1.2 V across it (0.97 V at tt, 25 C on the schematic), and at ss, 125 C its two fingers draw 63.0 pA each against 73.4 pA for a single device with 1.2 V. The kit's model also makes the gate current depend on the diffusion geometry, and a 1 um PMOS that shares a diffusion (pd = 1.38 um) tunnels 11 % less than one with the kit's default geometry (2.93 pA against 3.28 pA at ss, −40 C).
+
+An earlier comparison that summed the leakage of the off devices agreed within 5 % only at ss, 125 C. The table shows why. The off devices carry 96.7 % of the current at ss, 125 C, but 58.7 % at tt, 25 C and 3.4 % at ss, −40 C, where gate tunnelling of the on devices carries the rest. The on PMOS alone do not close the gap. They are the reset PMOS, the hold-0 and pre-charge devices whose gates are low, and the PMOS of the two NORs. The on NMOS are the NMOS of the two output inverters, gated by S_T and S_F, and the NMOS of the RVALQ inverter, gated by vn. A sum without them stays 18 % short at tt, 25 C and 35 % short at ss, −40 C. A comparison with the transient current at the end of the hold, which still carries the charging of the evaluate stack, would miss by a factor of four to six at ss, −40 C.
+
+Tests
+~~~~~
+
+``tests/test_reset_or2.py`` runs both benches with ngspice at tt, 25 C and 1.2 V on the schematic, and on copies of it in ``tests/cases/reset_or2/``. Resistors added to the deck move one figure of one stage, and edits of a copy of the deck change one source or measure. Each pick of a worst stage is run in both orders, with the worst just past its limit.
+
+======================================================================  =====================================================================
+change                                                                  result
+======================================================================  =====================================================================
+1.2 MOhm on the supply of a1b1, 2.4 MOhm on that of nullt               ``reset_current_ua`` 1.00035 uA from a1b1, nullt second at 0.50040 uA
+1.2 MOhm on the supply of nullt, 2.4 MOhm on that of a1b1               ``reset_current_ua`` 1.00040 uA from nullt, a1b1 second at 0.50035 uA
+10 kOhm from Q_T of a0b1 to the bench's VDD, 60 kOhm from Q_F of nullf  ``rails_in_reset_pct`` 10.021 % from a0b1, nullf second at 1.61 %
+10 kOhm from Q_F of nullf, 60 kOhm from Q_T of a0b1                     ``rails_in_reset_pct`` 10.021 % from nullf, a0b1 second at 1.61 %
+37.2 kOhm from LACK of up1 to VSS, 135 kOhm from that of down2          ``lack_in_reset_pct`` 89.91 % from up1, down2 second at 97.16 %
+37.2 kOhm from LACK of down2, 135 kOhm from that of up1                 ``lack_in_reset_pct`` 89.93 % from down2, up1 second at 97.14 %
+source B of stage 2 sends one token, chain up                           ``chain_errors`` 1 and ``chain_tokens`` 1, from chain up
+source B of stage 2 sends one token, chain down                         ``chain_errors`` 1 and ``chain_tokens`` 1, from chain down
+B_T of a0b0 rises after the release                                     ``evaluation_errors`` 1 and ``both_high`` 1, from a0b0
+nullt gets no token after the release                                   ``evaluation_errors`` 1, from nullt
+no reset PMOS on the true rail (``ASVHB_OR2_no_reset_t``)               3 measures failed and no figure
+time of the current sample past the end of the run                      6 measures failed and no figure
+======================================================================  =====================================================================
+
+The resistor cases of one order run in one deck, as do those of the other, and the hold current follows the operating point in each. Without its reset PMOS, S_T keeps the token through the reset, LACK never rises, and the three stages of a true code never evaluate after the release, so their release measures fail. A missing netlist, a netlist without ASVHB_OR2 and an edit that matches nothing in the deck each fail the run.
+
+The study has its own tests. On the schematic at tt, 25 C and 1.2 V with code a1b1 the devices alone must add up to the stage within 1e-4 and the unit devices within 20 %, and the gates of the on PMOS and on NMOS must carry 20 to 35 % and 10 to 25 % of the current. A netlist with an unreadable device line, one whose ports are in another order and a missing netlist each fail.
+
+``python3 -m pytest -q tests/test_reset_or2.py`` passed on 2026-12-20 with 31 tests and one listed miss (below), in 151 s.
+
+Power-up bench of ASVHB_OR2
+---------------------------
+
+``benches/powerup_or2.sp`` ramps the supply from 0 V to ``vdd`` in 10 ns and in 100 us with RST_N low, releases RST_N 20 ns after the end of each ramp, and then runs one four-phase handshake on each stage. The transient starts from the operating point with the supply at 0 V. Each ramp feeds three stages, each with its own sources and sink from ``benches/token_env.sp``.
+
+==========  ====================================  ==================================  ===============
+stage       inputs while reset is held            token after the release             rail that rises
+==========  ====================================  ==================================  ===============
+short_t     A=1, B=0, once the supply is at half  the held code                       Q_T
+short_f     A=0, B=0, once the supply is at half  the held code                       Q_F
+short_late  null                                  A=0, B=1, from 20 ns after release  Q_T
+==========  ====================================  ==================================  ===============
+
+The long ramp feeds the same three stages (``long_t``, ``long_f``, ``long_late``). The sources of the first two start when the supply passes half of ``vdd``, so their code is held through the rest of the ramp and the reset. The sink of each stage leaves reset with it and holds RACK at the supply until the release, as a consumer in reset would. Each source sends one token. The run uses Gear integration, because the trapezoidal rule left the rails ringing by 0.002 % of the supply after the short ramp.
+
+=======================  ====  ===================================================================  ============
+figure                   unit  definition                                                           limit
+=======================  ====  ===================================================================  ============
+rails_after_reset_pct    %     highest rail of any stage at its release, in percent of VDD           at most 10
+lack_after_reset_pct     %     lowest LACK of any stage at its release, in percent of VDD            at least 90
+handshake_errors               over all stages, rises of each rail after the release other than     at most 0
+                               one on the right rail, falls and rises of RACK other than one
+                               each, and a rail high or LACK low at the end of the run
+both_high                      times that both rails of any stage were high at once                 at most 0
+=======================  ====  ===================================================================  ============
+
+The bench also prints the figures of each stage and ``cycle_ns``, the greatest time from the release to the last rise of RACK, which has no row. Six measures are checked for failure in the same way as in the reset bench.
+
+Results
+~~~~~~~
+
+The runs are those of the reset bench above. Every row was met at every point. Every stage evaluated its token once on the right rail after the release and completed its handshake.
+
+==============  ===============  ===============  ========
+point           rails after      LACK after       cycle
+                reset            reset
+==============  ===============  ===============  ========
+tt 25 C 1.2 V   0.000023 %       100.000 %        24.0 ns
+tt 25 C 0.6 V   0.00017 %        100.000 %        32.8 ns
+ss 125 C 1.2 V  0.000076 %       100.000 %        24.2 ns
+ss 125 C 0.6 V  0.00049 %        100.000 %        34.1 ns
+ss −40 C 1.2 V  0.0000092 %      100.000 %        24.1 ns
+ss −40 C 0.6 V  0.0021 %         100.000 %        65.6 ns
+==============  ===============  ===============  ========
+
+The cycle includes the 20 ns for which the late sources wait after the release.
+
+Tests
+~~~~~
+
+The power-up tests in ``tests/test_reset_or2.py`` run the bench with ngspice on the schematic at tt, 25 C and 1.2 V unless stated.
+
+===============================================================  =========================================================================
+case                                                             result
+===============================================================  =========================================================================
+correct stage                                                    every figure met, no handshake error
+10 kOhm from Q_T of short_t to VDD, 60 kOhm from Q_F of          ``rails_after_reset_pct`` 10.021 % from short_t, short_late second
+short_late, 37.2 kOhm from LACK of short_f to VSS, 135 kOhm      at 1.61 %, ``lack_after_reset_pct`` 89.96 % from short_f, short_t
+from LACK of short_t                                             second at 96.98 %
+the same with the stages swapped                                 10.021 % from short_late, 89.86 % from short_t
+foot of the true rail gated by VDD (``ASVHB_OR2_foot_on_t``)     3 handshake errors each on short_t and long_t
+no reset PMOS on the true rail, at ss, −40 C and 0.6 V           ``rails_after_reset_pct`` 30.9 %, 6 handshake errors
+no reset PMOS on the true rail, at tt, 25 C and 1.2 V            passes with 4.9 % on short_t, a listed miss
+time of the LACK sample past the end of the run                  6 measures failed and no figure
+===============================================================  =========================================================================
+
+The resistors load stages of the short ramp only. On the long ramp, 37.2 kOhm on the LACK of ``long_t`` or 10 kOhm on the Q_F of ``long_f`` or ``long_late`` left that stage with no evaluation after the release, so those cases test the environment rather than the pick.
+
+With its foot gated by VDD the true rail is not held by reset. Its rail rises far enough while reset is still low that LACK falls, the source returns its code to null, and nothing is left to evaluate after the release. Without the reset PMOS of the true rail, S_T floats in reset. At ss, −40 C and 0.6 V it reaches only 46 % of the supply by the release, so every stage of the short ramp shows its rails at 31 % and its LACK at 31 %. At tt, 25 C and 1.2 V, S_T rises far enough before the release that Q_T stays at 4.9 % and the stage passes. That test is kept as ``xfail`` with its reason. The reset bench caught the missing PMOS at tt, 25 C and 1.2 V, because a stage that holds a valid token can clear it only through that device.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+The benches were not run at the ff corner or over mismatch. The pick and limit cases and the broken copies were run on the schematic at tt, 25 C and 1.2 V only, except the missing reset PMOS at ss, −40 C and 0.6 V. No planted fault of the layout exercises these rows, and the hold-0 fault of the handshake bench is not part of this work. The skew between the releases of a chain was run at 100 ns only, so releases that race the first evaluation are left to the recovery and removal tables of the Liberty. The hand check was run at 1.2 V only, where the limit applies. The LACK kick has no limit, and its peak was not compared with a run at a finer time step at every point.

@@ -294,9 +294,9 @@ def test_powerup_without_reset_pmos_fails_when_cold(tmp_path):
     assert found["handshake_errors"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="at tt, 25 C and 1.2 V leakage and the well junctions lift the "
-                   "floating S_T before the release, so a stage without its reset PMOS powers up null "
-                   "and passes; the reset bench catches it at every point")
+@pytest.mark.xfail(strict=True, reason="at tt, 25 C and 1.2 V the floating S_T rises far enough before "
+                   "the release that Q_T stays at 4.9 % of VDD, so a stage without its reset PMOS passes "
+                   "the power-up bench; the reset bench catches it")
 def test_powerup_without_reset_pmos_fails_at_typical(tmp_path):
     found = run("powerup_or2.sp", CASES / "ASVHB_OR2_no_reset_t.spice", tmp_path)
     assert found["rails_after_reset_pct"] > 10 or found["handshake_errors"] > 0
