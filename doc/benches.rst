@@ -405,7 +405,7 @@ The transient current at the end of the hold lies above the operating point, bec
 Results
 ~~~~~~~
 
-The figures below come from ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner tt --at temp=25 -j 2`` and ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner ss -j 2`` on 2026-12-20, on the netlist that signoff extracted from the layout of ASVHB_OR2 as drawn at commit 66686f7. Every row of both benches was met at every point. Each single stage rose exactly once before the reset and once after the release, no stage had both rails high, and each chain delivered its two tokens with no error.
+The figures below come from ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner tt --at temp=25 -j 2`` and ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner ss -j 2`` on 2026-12-20, on the netlist that signoff extracted from the layout of ASVHB_OR2 as drawn at commit 66686f7. Every row of both benches was met at every point. Both commands, run again with ``-j 1`` after the last change to the benches, gave the same figures to every printed digit. Each single stage rose exactly once before the reset and once after the release, no stage had both rails high, and each chain delivered its two tokens with no error.
 
 ==============  =========  =========  ===========  ===========
 point           current    current    rails in     LACK in
@@ -489,7 +489,7 @@ The resistor cases of one order run in one deck, as do those of the other, and t
 
 The study has its own tests. On the schematic at tt, 25 C and 1.2 V with code a1b1 the devices alone must add up to the stage within 1e-4 and the unit devices within 20 %, and the gates of the on PMOS and on NMOS must carry 20 to 35 % and 10 to 25 % of the current. A netlist with an unreadable device line, one whose ports are in another order and a missing netlist each fail.
 
-``python3 -m pytest -q tests/test_reset_or2.py`` passed on 2026-12-20 with 31 tests and one listed miss (below), in 151 s.
+``python3 -m pytest -q tests/test_reset_or2.py`` passed on 2026-12-20 with 31 tests and one listed miss (below). It took 151 s, and 186 s in a second run while other jobs shared the machine.
 
 Power-up bench of ASVHB_OR2
 ---------------------------
