@@ -209,7 +209,6 @@ def unit_name(case, width):
 
 def unit_deck(widths, point, pdk_root):
     lines = ["* unit devices at rail biases", *header(point, pdk_root)]
-    names = []
     for case, (model, rails, _, _) in UNITS.items():
         for width in widths:
             name = unit_name(case, width)
@@ -219,7 +218,6 @@ def unit_deck(widths, point, pdk_root):
                 lines.append(f"v{node} {node} 0 {VDD if rail == 'vdd' else 0:g}")
                 nodes.append(node)
             lines.append(f"x{name} {' '.join(nodes)} {model} w={width:g}u l=0.13u ng=1")
-            names.append(name)
     lines += [".control", "set numdgt=12", "op"]
     for case, (_, _, role, _) in UNITS.items():
         for width in widths:
