@@ -27,6 +27,9 @@ LOW = 1.845
 UNDER_HEADS = 1.43
 N_HEAD_VIA = 1.64
 BOTTOM = (1.02, 0.61)
+# the storage capacitor of each rail is 1.03 um long, so that with its source shared with the
+# inverter NMOS and the step to its width it widens the cell by exactly three sites
+CAPACITOR = 1.71
 
 
 def grid_at_or_after(x):
@@ -46,7 +49,7 @@ gate["c8"] = gate["c7"] + PITCH
 gate["c9"] = gate["c8"] + PITCH
 gate["c10"] = gate["c9"] + PITCH + STEP
 gate["c11"] = gate["c10"] + PITCH
-gate["c13"] = gate["c11"] + 1.34
+gate["c13"] = gate["c11"] + 1.34 + 3 * template.SITE_WIDTH
 tie_true = grid_at_or_after(gate["c13"] + 0.83)
 gate["m0"] = tie_true + 0.765
 gate["m1"] = gate["m0"] + PITCH
@@ -55,7 +58,7 @@ gate["m4"] = gate["m3"] + PITCH
 gate["m6"] = gate["m4"] + 2 * PITCH + 0.065
 tie_false = grid_at_or_after(gate["m6"] + 0.83)
 gate["finv"] = tie_false + 0.83
-gate["f0"] = gate["finv"] + 1.575
+gate["f0"] = gate["finv"] + 1.575 + 3 * template.SITE_WIDTH
 gate["f1"] = gate["f0"] + PITCH
 gate["f2"] = gate["f1"] + PITCH + STEP
 gate["f3"] = gate["f2"] + PITCH
@@ -93,7 +96,13 @@ for name, nmos, pmos in devices:
     drop = "left" if name in stepped else None
     for device, slot in ((nmos, "n"), (pmos, "p")):
         if device:
-            cell.place(device, gate[name] - 0.405, slot, drop=drop)
+            cell.place(device, gate[name] - 0.405, slot, drop="left" if device == "XNT12" else drop)
+
+# storage capacitors beside the inverter NMOS; the inverter of S_T leaves its source to the capacitor
+capacitor_true = round(gate["c13"] - 0.405 + 0.27 - CAPACITOR, 3)
+capacitor_false = round(gate["finv"] + 0.405 - 0.27, 3)
+cell.place("XNT13", capacitor_true, "n")
+cell.place("XNF10", capacitor_false, "n", drop="left")
 
 
 def left(name):
@@ -200,7 +209,10 @@ m1(gate["f0"], N_HEAD[0], gate["f1"], N_HEAD[1])
 for x in (first[0], first[5], second_pmos[4], left("c13"), left("m0"), left("m3"), left("m6"),
           right("finv"), right("f1"), right("g0"), right("g2")):
     vdd(x)
-for x in (second_nmos[5], left("c13"), right("m0"), right("m3"), left("m6"), right("finv"), right("f0")):
+capacitor_true_ends = (round(capacitor_true + 0.15, 3), round(capacitor_true + CAPACITOR - 0.15, 3))
+capacitor_false_end = round(capacitor_false + CAPACITOR - 0.15, 3)
+for x in (second_nmos[5], *capacitor_true_ends, right("m0"), right("m3"), left("m6"), right("finv"),
+          capacitor_false_end, right("f0")):
     vss(x)
 
 # et and h1t of the true rail, and h1f, below their NMOS
@@ -245,6 +257,7 @@ p_via(second_pmos[1], TOP[1])
 p_via(second_pmos[5], TOP[1])
 metal2([(second_pmos[1], TOP[1]), (second_pmos[5], TOP[1])])
 m1(storage_true, 2.24, gate["c13"], 2.40)
+m1(storage_true, N_HEAD[0], round(capacitor_true + CAPACITOR / 2, 3), N_HEAD[1])
 cell.label("S_T", storage_true, 2.00)
 
 # S_F, the same in mirror
@@ -259,6 +272,7 @@ p_via(left("f1"), TOP[0])
 p_via(right("f4"), TOP[0])
 metal2([(left("f1"), TOP[0]), (right("f4"), TOP[0])])
 m1(gate["finv"], 2.24, storage_false, 2.40)
+m1(round(capacitor_false + CAPACITOR / 2, 3), N_HEAD[0], storage_false, N_HEAD[1])
 cell.label("S_F", storage_false, 2.00)
 
 # inverter outputs face the NORs; Q_T reaches the LACK NOR through the tie column
@@ -374,7 +388,7 @@ cell.pin("LVALB", 6.00, 2.31, gate["c8"] - HALF, PIN_BAND[0], gate["c8"] + HALF,
 cell.pin("LVALA", 6.48, 2.31, gate["c9"] - 0.145, PIN_BAND[0], gate["c9"] + HALF, PIN_BAND[1])
 cell.pin("RST_N", 6.96, 2.31, gate["c10"] - 0.205, PIN_BAND[0], gate["c10"] + HALF, 2.455)
 cell.pin("LACK", lack_pin, 2.31, lack_pin - 0.175, PIN_BAND[0], lack_pin + 0.105, PIN_BAND[1])
-cell.pin("Q_F", 12.72, 2.31, gate["m4"] - HALF, PIN_BAND[0], gate["m4"] + 0.115, PIN_BAND[1])
+cell.pin("Q_F", 14.16, 2.31, gate["m4"] - HALF, PIN_BAND[0], gate["m4"] + 0.115, PIN_BAND[1])
 cell.pin("RVALQ", rvalq_pin, 2.31, rvalq_pin - 0.105, 1.85, rvalq + 0.08, 2.97)
 
 cell.write()
