@@ -27,9 +27,10 @@ LOW = 1.845
 UNDER_HEADS = 1.43
 N_HEAD_VIA = 1.64
 BOTTOM = (1.02, 0.61)
-# the storage capacitor of each rail is 1.03 um long, so that with its source shared with the
-# inverter NMOS and the step to its width it widens the cell by exactly three sites
-CAPACITOR = 1.71
+# Activ length of each storage capacitor, its gate and a contact column at each end; the S_T capacitor
+# is the shorter, because the true tie column stands in front of it and the NORs keep their place
+CAPACITOR_TRUE = 0.90 + 0.68
+CAPACITOR_FALSE = 1.03 + 0.68
 
 
 def grid_at_or_after(x):
@@ -49,16 +50,24 @@ gate["c8"] = gate["c7"] + PITCH
 gate["c9"] = gate["c8"] + PITCH
 gate["c10"] = gate["c9"] + PITCH + STEP
 gate["c11"] = gate["c10"] + PITCH
-gate["c13"] = gate["c11"] + 1.34 + 3 * template.SITE_WIDTH
-tie_true = grid_at_or_after(gate["c13"] + 0.83)
-gate["m0"] = tie_true + 0.765
+storage_true = round(gate["c11"] + 0.67, 3)
+
+# the true tie column follows the S_T vertical, because the tie reach along the inner ring segments must
+# meet the reach from the left edge; the capacitor of S_T and then the inverter follow the column
+tie_true = grid_at_or_after(storage_true + 0.415)
+capacitor_true = round(tie_true + 0.36, 3)
+gate["c13"] = capacitor_true + CAPACITOR_TRUE - 0.27 + 0.405
+
+# the LACK NOR sits as far left as the inverter output allows with its pin on a grid column
+lack_column = grid_at_or_after(gate["c13"] + 2 * PITCH + 0.065 + PITCH + 0.645)
+gate["m0"] = lack_column - 0.645 - PITCH
 gate["m1"] = gate["m0"] + PITCH
 gate["m3"] = gate["m1"] + 2 * PITCH + 0.065
 gate["m4"] = gate["m3"] + PITCH
 gate["m6"] = gate["m4"] + 2 * PITCH + 0.065
 tie_false = grid_at_or_after(gate["m6"] + 0.83)
 gate["finv"] = tie_false + 0.83
-gate["f0"] = gate["finv"] + 1.575 + 3 * template.SITE_WIDTH
+gate["f0"] = gate["finv"] + 1.305 + CAPACITOR_FALSE
 gate["f1"] = gate["f0"] + PITCH
 gate["f2"] = gate["f1"] + PITCH + STEP
 gate["f3"] = gate["f2"] + PITCH
@@ -99,7 +108,6 @@ for name, nmos, pmos in devices:
             cell.place(device, gate[name] - 0.405, slot, drop="left" if device == "XNT12" else drop)
 
 # storage capacitors beside the inverter NMOS; the inverter of S_T leaves its source to the capacitor
-capacitor_true = round(gate["c13"] - 0.405 + 0.27 - CAPACITOR, 3)
 capacitor_false = round(gate["finv"] + 0.405 - 0.27, 3)
 cell.place("XNT13", capacitor_true, "n")
 cell.place("XNF10", capacitor_false, "n", drop="left")
@@ -209,8 +217,8 @@ m1(gate["f0"], N_HEAD[0], gate["f1"], N_HEAD[1])
 for x in (first[0], first[5], second_pmos[4], left("c13"), left("m0"), left("m3"), left("m6"),
           right("finv"), right("f1"), right("g0"), right("g2")):
     vdd(x)
-capacitor_true_ends = (round(capacitor_true + 0.15, 3), round(capacitor_true + CAPACITOR - 0.15, 3))
-capacitor_false_end = round(capacitor_false + CAPACITOR - 0.15, 3)
+capacitor_true_ends = (round(capacitor_true + 0.15, 3), round(capacitor_true + CAPACITOR_TRUE - 0.15, 3))
+capacitor_false_end = round(capacitor_false + CAPACITOR_FALSE - 0.15, 3)
 for x in (second_nmos[5], *capacitor_true_ends, right("m0"), right("m3"), left("m6"), right("finv"),
           capacitor_false_end, right("f0")):
     vss(x)
@@ -245,8 +253,8 @@ metal2([(first[0], BOTTOM[0]), (first[4], BOTTOM[0])])
 metal2([(first[6], BOTTOM[0]), (second_nmos[6], BOTTOM[0])])
 metal2([(left("f0"), BOTTOM[0]), (left("g0"), BOTTOM[0])])
 
-# S_T: a vertical after the second island joins both rows, the Metal2 of each row and the inverter gate
-storage_true = round(gate["c11"] + 0.67, 3)
+# S_T: a vertical after the second island joins both rows and the Metal2 of each row, and crosses the
+# tie column on the one free Metal1 track to the inverter gate, which carries it on to the capacitor
 m1(storage_true - 0.105, BOTTOM[1] - 0.145, storage_true + 0.105, P_ROW[1])
 m1(second_pmos[5] - HALF, P_ROW[0], storage_true + 0.105, P_ROW[1])
 via(storage_true, BOTTOM[1])
@@ -256,8 +264,8 @@ metal2([(first[1], BOTTOM[1]), (storage_true, BOTTOM[1])])
 p_via(second_pmos[1], TOP[1])
 p_via(second_pmos[5], TOP[1])
 metal2([(second_pmos[1], TOP[1]), (second_pmos[5], TOP[1])])
-m1(storage_true, 2.24, gate["c13"], 2.40)
-m1(storage_true, N_HEAD[0], round(capacitor_true + CAPACITOR / 2, 3), N_HEAD[1])
+m1(storage_true, 2.33, gate["c13"], 2.49)
+m1(round(capacitor_true + CAPACITOR_TRUE / 2, 3), N_HEAD[0], gate["c13"], N_HEAD[1])
 cell.label("S_T", storage_true, 2.00)
 
 # S_F, the same in mirror
@@ -272,10 +280,10 @@ p_via(left("f1"), TOP[0])
 p_via(right("f4"), TOP[0])
 metal2([(left("f1"), TOP[0]), (right("f4"), TOP[0])])
 m1(gate["finv"], 2.24, storage_false, 2.40)
-m1(round(capacitor_false + CAPACITOR / 2, 3), N_HEAD[0], storage_false, N_HEAD[1])
+m1(round(capacitor_false + CAPACITOR_FALSE / 2, 3), N_HEAD[0], storage_false, N_HEAD[1])
 cell.label("S_F", storage_false, 2.00)
 
-# inverter outputs face the NORs; Q_T reaches the LACK NOR through the tie column
+# inverter outputs face the NORs
 output_true = round(gate["c13"] + 0.415, 3)
 output(right("c13"), output_true)
 m1(output_true, 2.33, gate["m0"], 2.49)
