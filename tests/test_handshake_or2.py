@@ -181,19 +181,26 @@ def test_correct_stage_figures_are_the_worst_state(correct):
         assert 0 < correct[f"held_{state}_pct"] <= correct[f"droop_{state}_pct"]
 
 
-@pytest.mark.xfail(strict=True, reason="when RACK falls with both validity inputs high, the pre-charge PMOS on "
-                                       "RACK couples the edge into the storage node of the null rail, 10.9 % of "
-                                       "VDD on the schematic in this loop")
 def test_correct_stage_stays_within_the_droop_limit(correct):
     assert correct["droop_pct"] <= limit("handshake_or2.droop_pct", "max")
 
 
 # broken stages
 
+@pytest.mark.xfail(strict=True, reason="with the storage capacitors the null node of the stage without hold 0 "
+                                       "sags by about 40 % in a stall at 1.2 V, which leaves its output short of "
+                                       "half the supply, so no error is counted there")
 def test_stage_without_hold_0_droops_and_fails_its_logic(tmp_path):
     figures = run(SLOW, CASES / "ASVHB_OR2_no_hold0.spice", tmp_path)
     assert figures["droop_pct"] > 30
     assert figures["held_pct"] > 30
+    assert figures["errors"] > 0
+
+
+def test_stage_without_hold_0_flips_at_low_supply(tmp_path):
+    figures = run(SLOW, CASES / "ASVHB_OR2_no_hold0.spice", tmp_path, point=("tt", 0.6, 25))
+    assert figures["droop_pct"] > 90
+    assert figures["held_pct"] > 90
     assert figures["errors"] > 0
 
 

@@ -32,6 +32,8 @@ XNT11 h1t RACK ft VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * true rail, output
 XNT12 Q_T S_T VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XPT12 Q_T S_T VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+* true rail, storage capacitor, in inversion while S_T is high
+XNT13 VSS S_T VSS VSS sg13_lv_nmos w=0.94u l=0.9u ng=1
 * false rail, pre-charge
 XPF1 pf1 LVALA VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XPF2 pf2 LVALB pf1 VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -56,6 +58,8 @@ XNF8 h1f RACK ff VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * false rail, output
 XNF9 Q_F S_F VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XPF9 Q_F S_F VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+* false rail, storage capacitor
+XNF10 VSS S_F VSS VSS sg13_lv_nmos w=0.94u l=1.03u ng=1
 * LACK = NOR(Q_T, Q_F)
 XPL1 pl Q_T VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XPL2 LACK Q_F pl VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
