@@ -354,7 +354,7 @@ stress     10 nA    leakage stress into S_T and S_F
 cload      5 fF     load on Q_T, Q_F, LACK and RVALQ
 =========  =======  ====================================================================
 
-Every stall lasts middle − short or long − middle, which is 230 ns, except the first idle stall, which lasts from 10 ns to 270 ns. A stall between an edge of a source and an edge of the sink differs from 230 ns by the delay from the output rails to LACK, because the sink reads the rails and the sources read LACK. The run stops at start + 10 × (long + lag + phase), which is 5420 ns, so the five cycles of a loop complete only if its transitions take no more than a phase each on average, and a sixth can never fit. The phase was set from the slowest point, ss at −40 C and 0.6 V, where the worst delay on the extracted netlist is 25.0 ns, so a transition there may take twice as long before the bench fails. Time steps may grow to 5 ns in the stalls, and reltol is 1e-4, as in the bench of C2_X1.
+Every stall lasts middle − short or long − middle, which is 230 ns, except the first idle stall, which lasts from 10 ns to 270 ns. A stall between an edge of a source and an edge of the sink differs from 230 ns by the delay from the output rails to LACK, because the sink reads the rails and the sources read LACK. The run stops at start + 10 × (long + lag + phase), which is 5420 ns, so the five cycles of a loop complete only if its transitions take no more than a phase each on average, and a sixth can never fit. The phase was set from the slowest point, ss at −40 C and 0.6 V, where the worst delay on the extracted netlist was 25.0 ns before the storage capacitors were added. With them it is 32.85 ns, so a transition there may take 1.5 times as long before the bench fails. Time steps may grow to 5 ns in the stalls, and reltol is 1e-4, as in the bench of C2_X1.
 
 Figures
 ~~~~~~~
@@ -394,44 +394,42 @@ The edges are found by their index in the run, so they are measured only when ev
 Results
 ~~~~~~~
 
-The figures below come from ``signoff sim signoff/snugring.toml handshake_or2 --corner C --at vdd=V --at temp=T``, run once for each point on 2026-12-20 on the extracted netlist of ASVHB_OR2 as drawn at commit e922151, with the bench of commit 30b2b43. Every row passed at every point except the droop rows, which failed at all six.
+The figures below come from ``signoff sim signoff/snugring.toml handshake_or2 --corner C --at vdd=V --at temp=T``, run once for each point on 2026-12-20 on the extracted netlist of ASVHB_OR2 with its storage capacitors, as drawn at commit deda212, with the bench of commit 30b2b43. Every row passed at every point.
 
 ==============  ======  ========  =========  ========  ========  =========  ======
 point           cycles  delay     stall      droop     held      output     errors
 ==============  ======  ========  =========  ========  ========  =========  ======
-tt 25 C 1.2 V   5       0.422 ns  229.89 ns  11.66 %   0.017 %   0.00045 %  0
-tt 25 C 0.6 V   5       5.70 ns   228.72 ns  14.76 %   0.192 %   0.0031 %   0
-ss 125 C 1.2 V  5       0.539 ns  229.87 ns  12.39 %   0.022 %   0.00052 %  0
-ss 125 C 0.6 V  5       6.55 ns   228.64 ns  14.83 %   0.243 %   0.0052 %   0
-ss −40 C 1.2 V  5       0.502 ns  229.87 ns  10.71 %   0.018 %   0.00067 %  0
-ss −40 C 0.6 V  5       24.99 ns  224.41 ns  15.16 %   0.636 %   0.054 %    0
+tt 25 C 1.2 V   5       0.589 ns  229.89 ns  6.79 %    0.018 %   0.00076 %  0
+tt 25 C 0.6 V   5       7.93 ns   228.66 ns  7.23 %    0.192 %   0.0031 %   0
+ss 125 C 1.2 V  5       0.742 ns  229.86 ns  7.08 %    0.023 %   0.00075 %  0
+ss 125 C 0.6 V  5       9.07 ns   228.50 ns  7.65 %    0.243 %   0.0051 %   0
+ss −40 C 1.2 V  5       0.694 ns  229.86 ns  6.25 %    0.018 %   0.00052 %  0
+ss −40 C 0.6 V  5       32.85 ns  224.25 ns  7.01 %    0.637 %   0.026 %    0
 ==============  ======  ========  =========  ========  ========  =========  ======
 
-The greatest held droop is in ``atbn_r1_qn`` at every point, the weakest keeper state of the keeper bench. The worst delay at ss, −40 C and 0.6 V is RVALQ rising after an evaluation, 25.0 ns after the second input, where Q rises after 18.6 ns.
+The greatest held droop is in ``atbn_r1_qn`` at every point, the weakest keeper state of the keeper bench. The worst droop is a step of the storage node of the null rail at the fall of B_F with LVALB, in ``atbn_r0_qt`` on S_F at five points and in ``anbn_r1_qf`` on S_T at ss, −40 C and 0.6 V, where ``atbn_r0_qt`` follows with 6.98 %. The capacitors slow each evaluation, so the worst delay at ss, −40 C and 0.6 V is 32.85 ns, against 24.99 ns without them.
 
-Each run took 37.6 to 43.8 s of CPU time, measured by running the decks that signoff wrote again under ``/usr/bin/time``, two at a time, on 2026-12-20. The run at ss, −40 C and 0.6 V took 41.3 s, and 30.9 s when it ran alone on the machine earlier that day with the bench of commit ffe7d45, which differs only in the pick of the cycles. The six points take about 4 CPU-minutes.
+Each run of the stage without capacitors took 37.6 to 43.8 s of CPU time, measured by running the decks that signoff wrote again under ``/usr/bin/time``, two at a time, on 2026-12-20. The six points take about 4 CPU-minutes. The runs above took 31 s to 48 s of wall time each, two at a time, and were not timed under ``/usr/bin/time``.
 
-With time steps of at most 0.2 ns and reltol at 1e-5, the run at ss, −40 C and 0.6 V took 127 s and gave a worst droop of 15.20 %, against 15.16 % with the settings of the bench. The held droop of every state agreed within 0.0001 points, the delays within 0.02 ns and the stalls within 0.7 ns. The droop of the states with smaller steps differed by up to 1.4 points (``anbf_r0_qf``, 6.17 % against 7.53 %), because the peak of a short step at an input edge can fall between the time points of the bench.
+With time steps of at most 0.2 ns and reltol at 1e-5, the run of the stage without capacitors at ss, −40 C and 0.6 V took 127 s and gave a worst droop of 15.20 %, against 15.16 % with the settings of the bench. The held droop of every state agreed within 0.0001 points, the delays within 0.02 ns and the stalls within 0.7 ns. The droop of the states with smaller steps differed by up to 1.4 points (``anbf_r0_qf``, 6.17 % against 7.53 %), because the peak of a short step at an input edge can fall between the time points of the bench. This comparison was not repeated with the capacitors.
 
 Droop at the input edges
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The droop rows fail because a storage node steps towards the other rail for a moment when an input edge opens a stall. The keepers then restore it, and the held droop of every state stays below 0.64 %. The list of stalls gives the following states above the limit, all opened by the fall of B_F together with LVALB, in cycles whose validity moves with its data. In each of them the node that dips is the storage node of the null rail, which hold 0 keeps high, and the peak comes 0.05 to 0.06 ns after the edge.
+The first drawn stage had no storage capacitors and failed the droop rows at all six points, with a worst droop of 10.71 % (ss, −40 C, 1.2 V) to 15.16 % (ss, −40 C, 0.6 V) on the extracted netlist of commit e922151, while the held droop stayed below 0.64 %. The node of the null rail stepped towards the other rail for a moment when an input edge opened a stall, mostly at the fall of B_F with LVALB, whose Metal2 runs beside both storage nodes (0.41 fF to 0.59 fF of extracted coupling each), and at the fall of RACK with both validity inputs high, through the gate of the 1.0 um pre-charge PMOS on RACK (XPT3, XPF3).
 
-===========  ====  ================  =====  ========  ========  ========  ========  ========  ========
-state        node  loop              cycle  tt 1.2 V  tt 0.6 V  125 C     125 C     −40 C     −40 C
-                                                                1.2 V     0.6 V     1.2 V     0.6 V
-===========  ====  ================  =====  ========  ========  ========  ========  ========  ========
-atbn_r0_qt   S_F   bfirst_sinkfast   2      11.66 %   14.76 %   12.39 %   14.83 %   10.71 %   15.12 %
-atbn_r1_qt   S_F   bfirst_sinkslow   2      8.56 %    14.01 %   9.62 %    14.12 %   9.08 %    15.16 %
-anbn_r1_qf   S_T   afirst_sinkslow   1, 5   9.29 %    13.38 %   9.99 %    13.42 %   9.70 %    14.44 %
-===========  ====  ================  =====  ========  ========  ========  ========  ========  ========
+Each storage node now carries an NMOS capacitor of 0.94 um width, 1.03 um long on S_F and 0.90 um long on S_T (*Cells*, section ASVHB_OR2). The table gives the worst droop at two points. The row of 0.70 um comes from a copy of the extracted netlist of the stage without capacitors, with the capacitors added in the netlist, run through the committed bench with ngspice on 2026-12-20. The drawn rows come from ``signoff sim`` on the extracted netlists of the drawn stages.
 
-The Metal2 of B_F and LVALB runs beside that of both storage nodes. The extracted netlist couples B_F to S_F by 0.589 fF and to S_T by 0.585 fF, and LVALB to S_F by 0.411 fF and to S_T by 0.435 fF. A copy of the extracted netlist without these four capacitors was run through the committed bench with ngspice on 2026-12-20. At tt, 25 C and 1.2 V, ``atbn_r0_qt`` fell from 11.66 % to 6.60 % and the worst droop of any state to 7.49 %. At ss, −40 C and 0.6 V, ``atbn_r0_qt`` fell to 5.52 %, and the worst droop of any state was 10.48 %, in ``afbt_r0_qt`` at the falling RACK. Where the validity input of B lags its data by 10 ns, the two steps come apart, and ``afbn_r0_qf`` (B_F and LVALB falling 10 ns apart) reaches 7.13 % at tt, 25 C and 1.2 V, with its peak at the edge of LVALB.
+==========================================  ========  ===============
+capacitors (width × length, um)             tt 1.2 V  ss −40 C 0.6 V
+==========================================  ========  ===============
+none (extracted netlist of commit e922151)  11.66 %   15.16 %
+0.94 × 0.70 on both nodes                   7.86 %    8.33 %
+0.94 × 1.03 on both nodes, drawn            6.79 %    6.98 %
+0.94 × 0.90 on S_T and 1.03 on S_F, drawn   6.79 %    7.01 %
+==========================================  ========  ===============
 
-The falling RACK gives the second largest step. In the acknowledged stalls of the fast sink, RACK falls with both validity inputs high, and the storage node of the null rail dips by 7.0 % to 8.9 % on the extracted netlist and by up to 11.1 % on the schematic, which has less capacitance on the node. The node between the LVALB and RACK devices of the pre-charge stack (pt2, pf2) floats above VDD at that moment (0.73 to 0.77 V in a run at ss, −40 C and 0.6 V of an earlier version of the bench with the same loops, whose waveforms were written out), so the step comes from the falling gate of the 1.0 um pre-charge PMOS on RACK (XPT3, XPF3) and not from a discharged node. In a copy of the schematic with XPT3 and XPF3 at 0.3 um, the loop ``bfirst_sinkfast`` alone gave 3.66 % in ``afbf_r0_qf`` at tt, 25 C and 1.2 V, against 10.88 % with the drawn widths. This step depends on the codes before it, because they set the charge on the floating nodes, and it lay between 10.1 % and 11.1 % in the runs of one loop and of all four on the schematic.
-
-The schematic and the layout of the stage are unchanged. The rows ``handshake_or2_droop_tt`` and ``handshake_or2_droop_ss`` stay as the specification gives them.
+The stage with 1.03 um on both nodes is that of commit 899ba5f, in which the true tie column stood after the S_T capacitor and left part of the inner ring segments out of its reach. The drawn stage has 0.90 um on S_T, and its row is that of the results above.
 
 Check against the keeper bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -446,7 +444,7 @@ source                      netlist                droop
 proportional estimate       either                 1.085 %
 operating point             schematic              0.6046 %
 handshake, ``atbn_r1_qn``   schematic (one loop)   0.629 %
-handshake, ``atbn_r1_qn``   extracted              0.636 %
+handshake, ``atbn_r1_qn``   extracted              0.637 %
 ==========================  =====================  =========
 
 The held droop lies within 4 % of the operating point, and at 0.58 of the proportional estimate. The keeper stack conducts 10 nA at 3.63 mV, or 2.76 uS, but 92 nA at 60 mV, or 1.54 uS, because the current of its devices, which run near their threshold at this point, grows less than in proportion to the voltage across them. A bench that doubled or halved the stress would leave both bands. ``tests/test_handshake_or2.py`` runs the check at ss, −40 C and 0.6 V on the schematic with the loop ``afirst_sinkfast`` at code 10, the keeper bench cut to the one path and the operating point, and requires the held droop within 10 % of the operating point and between 0.5 and 1 times the proportional estimate. The figures of the schematic come from a script that ran the same three decks on 2026-12-20, the extracted figure from the results above, and the critical current of the extracted netlist from ``signoff sim signoff/snugring.toml keeper_or2 --corner ss --at vdd=0.6 --at temp=-40`` on the same day.
@@ -456,52 +454,53 @@ Hold-0 fault
 
 ``tests/faults/hold0_removed.patch`` removes XPT5 and XPF5, the PMOS gated by Q_T and Q_F that join the hold-0 networks to S_T and S_F, from the schematic and from the layout recipe. XPT3 then draws the S_T contacts that it shared with XPT5, so that the layout still matches the schematic. In a copy with the patch applied, ``python3 -m snugring.devices ASVHB_OR2 && python3 cells/ASVHB_OR2/layout.py && signoff extract signoff/snugring.toml ASVHB_OR2`` succeeded on 2026-12-20.
 
-The same ``signoff sim`` commands as above, run in that copy on the same day, gave:
+The same ``signoff sim`` commands as above, run in that copy of commit deda212 on 2026-12-20, gave:
 
-==============  ==========================  =======  ========  ======
-point           cycles (loops)              droop    output    errors
-==============  ==========================  =======  ========  ======
-tt 25 C 1.2 V   5                           105.9 %  102.2 %   34
-tt 25 C 0.6 V   6 (6, 5, 5, 6)              none     none      none
-ss 125 C 1.2 V  5                           106.8 %  100.8 %   36
-ss 125 C 0.6 V  6 (6, 6, 5, 6)              none     none      none
-ss −40 C 1.2 V  5                           105.7 %  102.0 %   35
-ss −40 C 0.6 V  11 (11, 6, 5, 5)            none     none      none
-==============  ==========================  =======  ========  ======
+==============  ======  ========  ========  ======
+point           cycles  droop     output    errors
+==============  ======  ========  ========  ======
+tt 25 C 1.2 V   5       45.11 %   4.63 %    0
+tt 25 C 0.6 V   5       104.76 %  100.00 %  33
+ss 125 C 1.2 V  5       45.37 %   5.41 %    0
+ss 125 C 0.6 V  5       109.57 %  100.02 %  39
+ss −40 C 1.2 V  5       44.77 %   1.23 %    0
+ss −40 C 0.6 V  5       100.65 %  100.13 %  24
+==============  ======  ========  ========  ======
 
-The fault is caught at all six points. At 1.2 V the null storage nodes flip under the stress, and the droop, output and errors rows fail. At 0.6 V they flip soon enough for the stage to return to null and evaluate again on the same code, so two or three loops run extra cycles, the cycles rows fail and every other row fails for want of a value.
+The droop rows catch the fault at all six points and the errors rows at the three points of 0.6 V. At 1.2 V the storage capacitor slows the sag of the null node under the stress, so the node falls by about 45 % of the supply within a stall and the output stays below half the supply. At 0.6 V the nodes flip. Before the capacitors were added, the nodes also flipped at 1.2 V (34 to 36 errors), and at 0.6 V the stage returned to null and evaluated again on the same code, so that two or three loops ran extra cycles.
 
-The ``[[fault]]`` entry names ``spec:handshake_or2_errors_tt``. signoff's fault check requires the named row to pass without the fault, and the droop rows fail on the correct stage. ``signoff run --only faults`` on 2026-12-20, with the bench of commit ffe7d45 and a configuration that held only this fault, once against ``handshake_or2_droop_tt`` and once against ``handshake_or2_errors_tt``, reported the first as unable to catch anything and passed the second, caught by the value 34 at 1.2 V and by the missing value at 0.6 V.
+The ``[[fault]]`` entry names ``spec:handshake_or2_errors_tt``, because signoff's fault check requires the named row to pass without the fault, and the droop rows failed on the stage without capacitors. ``signoff run --only faults`` on 2026-12-20, with the bench of commit ffe7d45 and a configuration that held only this fault, passed against ``handshake_or2_errors_tt`` on that stage, caught by the value 34 at 1.2 V and by the missing value at 0.6 V. It was not run again with the capacitors. The errors rows still fail at 0.6 V, and the droop rows now pass on the correct stage and fail with the fault at every point.
 
 Tests
 ~~~~~
 
-``tests/test_handshake_or2.py`` runs short decks that ``benches/handshake_or2.py`` writes with fewer loops or codes, with ngspice at tt, 25 C and 1.2 V on the schematic, and on copies in ``tests/cases/handshake_or2/``. Each change below is a resistor, a capacitor or a current source added to the deck, or a source delay edited in its text. The figures come from ``python3 -m pytest -q tests/test_handshake_or2.py`` and a script that ran the same cases and printed their figures, both on 2026-12-20.
+``tests/test_handshake_or2.py`` runs short decks that ``benches/handshake_or2.py`` writes with fewer loops or codes, with ngspice at tt, 25 C and 1.2 V on the schematic, and on copies in ``tests/cases/handshake_or2/``. Each change below is a resistor, a capacitor or a current source added to the deck, or a source delay edited in its text. The figures come from ``python3 -m pytest -q tests/test_handshake_or2.py`` and a script that ran the same cases and printed their figures, both on 2026-12-20 with the storage capacitors in the schematic and in every copy.
 
 ===========================================================================  ==============================================================================
 case                                                                         result
 ===========================================================================  ==============================================================================
-loop ``bfirst_sinkfast`` through every code                                  5 cycles, no error, droop 10.88 %, a listed miss (strict xfail)
+loop ``bfirst_sinkfast`` through every code                                  5 cycles, no error, droop 5.80 %, within the limit
 56 kOhm from S_F of ``afirst_sinkslow`` to VDD, 100 kOhm in the other        ``droop_anbn_r1_qf_pct`` 10.07 % from the first loop, just past the limit
 100 kOhm in ``afirst_sinkslow``, 56 kOhm in ``bfirst_sinkslow``              ``droop_anbn_r1_qf_pct`` 10.07 % from the second loop
 100 kOhm to VDD in ``afirst_sinkslow``, 100 kOhm to VSS in the other         ``droop_anbf_r1_qn_pct`` 11.26 % is the worst, the next is 5.60 %
 second source of ``afirst_sinkslow`` 30.1 ns faster, of the other 25 ns      ``stall_afbn_r1_qn_ns`` 199.9 ns is the least, ``stall_anbf_r1_qn_ns`` 205 ns
 the same, with the loops swapped                                             ``stall_anbf_r1_qn_ns`` 199.9 ns is the least
-8.3 pF and 100 uA drawn from Q_F of ``afirst_sinkslow``, 3 pF on the other   ``delay_ns`` 50.27 ns from the evaluation of the first loop, the other 9.21 ns
-5 pF and 100 uA fed into Q_F of ``bfirst_sinkslow``, 3 pF on the other       ``delay_ns`` 22.01 ns from the return of the second loop, the other 9.23 ns
+8.3 pF and 100 uA drawn from Q_F of ``afirst_sinkslow``, 3 pF on the other   ``delay_ns`` 50.54 ns from the evaluation of the first loop, the other 9.40 ns
+5 pF and 100 uA fed into Q_F of ``bfirst_sinkslow``, 3 pF on the other       ``delay_ns`` 22.25 ns from the return of the second loop, the other 9.42 ns
 9.9 kOhm from Q_T of ``afirst_sinkslow`` to VDD, 50 kOhm in the other        ``output_pct`` 10.13 %, the other loop's states 1.94 %
 50 kOhm in ``afirst_sinkslow``, 20 kOhm in the other                         ``output_pct`` 4.87 % from the second loop, the first 1.94 %
 10 pF and 200 uA drawn from Q_F of one slow-sink loop                        that loop 0 cycles, the other 1, ``cycles`` 0, in both orders
 a 50 uA pulse of 10 ns from S_T of one fast-sink loop before the first code  that loop 2 cycles, the other 1, ``cycles`` 2, in both orders
 time of one held sample moved past the end of the run                        1 failed measure, only the cycles printed
-``ASVHB_OR2_no_hold0.spice`` (XPT5 and XPF5 removed)                         droop 103 %, held 99.996 %, 6 errors
+``ASVHB_OR2_no_hold0.spice`` (XPT5 and XPF5 removed)                         droop 41.5 %, held 39.7 %, no error, a listed miss (strict xfail)
+the same at tt, 25 C and 0.6 V                                               droop 102.4 %, held 99.9 %, 6 errors
 ``ASVHB_OR2_early.spice`` (false rail evaluates on A_F alone)                1 error, ``output_afbn_r1_qn_pct`` 100.4 %
 ``ASVHB_OR2_no_storage.spice`` (S_T named otherwise), missing cell file      the run fails
 ===========================================================================  ==============================================================================
 
-The tests further check that the committed bench is the one that the generator writes, that its 31 states are all those of every code, input order and sink, that every code runs with and without late validity for each sink, that the counter refuses a code out of its order, that the list of stalls puts the worst first in both orders and fails on an incomplete log, and the keeper droop check above. The whole file took 45 s on one core.
+The tests further check that the committed bench is the one that the generator writes, that its 31 states are all those of every code, input order and sink, that every code runs with and without late validity for each sink, that the counter refuses a code out of its order, that the list of stalls puts the worst first in both orders and fails on an incomplete log, and the keeper droop check above. The whole file took 47 s on one core.
 
 Not run
 ~~~~~~~
 
-The bench was not run at the ff corner or over mismatch. No run asserts RST_N while the inputs hold a valid code, which is the reset bench of the stage, and no run ramps the supply. ``signoff run`` with the new rows was not run in full, only ``signoff sim`` at each point and ``signoff run --only faults`` with a reduced configuration. That fault check used 10.7 CPU-minutes in 3.0 minutes of wall time, so signoff ran several ngspice processes at once, which it chooses itself. The test cases and the analysis of the steps were run at the points named above only. The fix of the droop at the input edges is left to the design of the stage.
+The bench was not run at the ff corner or over mismatch. No run asserts RST_N while the inputs hold a valid code, which is the reset bench of the stage, and no run ramps the supply. ``signoff run`` with the new rows was not run in full, only ``signoff sim`` at each point and ``signoff run --only faults`` with a reduced configuration. That fault check used 10.7 CPU-minutes in 3.0 minutes of wall time, so signoff ran several ngspice processes at once, which it chooses itself. The test cases and the analysis of the steps were run at the points named above only. The Liberty of ASVHB_OR2 was not characterised again after the capacitors were added.

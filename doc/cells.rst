@@ -1,7 +1,7 @@
 Cells
 =====
 
-The cells of snugring are drawn on the row template in whole sites of 0.48 um by 5.46 um, and each has the supply pins VDD and VSS besides the pins listed here. All devices are sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um, and widths are given as the total width of a device, as in the kit. No cell uses another device or length yet.
+The cells of snugring are drawn on the row template in whole sites of 0.48 um by 5.46 um, and each has the supply pins VDD and VSS besides the pins listed here. All devices are sg13_lv_nmos or sg13_lv_pmos, and widths are given as the total width of a device, as in the kit. Every device has L = 0.13 um except the two storage capacitors of ASVHB_OR2.
 
 Drawn cells
 -----------
@@ -13,7 +13,7 @@ INV_X1     Y = !A                                    A                    Y     
 TIE        HI = 1 and LO = 0                                              HI, LO               6      4
 TAP        well and substrate ties                                                             1      0
 C2_X1      C-element, Y follows A and B when equal   A, B                 Y                    10     12
-ASVHB_OR2  dual-rail Q = A | B, half-buffer stage    A_T, A_F, B_T, B_F,  Q_T, Q_F, LACK,      47     52
+ASVHB_OR2  dual-rail Q = A | B, half-buffer stage    A_T, A_F, B_T, B_F,  Q_T, Q_F, LACK,      53     54
                                                      LVALA, LVALB, RACK,  RVALQ
                                                      RST_N
 =========  ========================================  ===================  ===================  =====  ===========
@@ -54,9 +54,9 @@ ASVHB_OR2  LVALB  2       (6.00, 1.89) (6.00, 2.31)
 ASVHB_OR2  RACK   2       (3.60, 2.31) (3.60, 2.73)
 ASVHB_OR2  RST_N  2       (6.96, 1.89) (6.96, 2.31)
 ASVHB_OR2  Q_T    2       (5.04, 1.89) (5.04, 2.31)
-ASVHB_OR2  Q_F    2       (12.72, 1.89) (12.72, 2.31)
-ASVHB_OR2  LACK   2       (11.76, 1.89) (11.76, 2.31)
-ASVHB_OR2  RVALQ  2       (14.16, 2.31) (14.16, 2.73)
+ASVHB_OR2  Q_F    2       (14.16, 1.89) (14.16, 2.31)
+ASVHB_OR2  LACK   2       (13.20, 1.89) (13.20, 2.31)
+ASVHB_OR2  RVALQ  2       (15.60, 2.31) (15.60, 2.73)
 C2_X1      A      2       (0.72, 2.31) (0.72, 2.73)
 C2_X1      B      2       (1.20, 1.89) (1.20, 2.31)
 C2_X1      Y      2       (4.08, 3.99) (4.08, 4.41)
@@ -69,7 +69,7 @@ TIE        LO     2       (2.16, 0.63) (2.16, 1.05)
 =========  ======  ====  ==========
 cell       tracks  free  share free
 =========  ======  ====  ==========
-ASVHB_OR2  47      0     0 %
+ASVHB_OR2  53      0     0 %
 C2_X1      10      1     10 %
 INV_X1     4       4     100 %
 TAP        1       1     100 %
@@ -162,31 +162,33 @@ LVALB    input      validity of B                       (6.00, 2.31)
 RACK     input      acknowledge from the consumer       (3.60, 2.31)
 RST_N    input      reset, active low                   (6.96, 2.31)
 Q_T      output     true rail of Q                      (5.04, 2.31)
-Q_F      output     false rail of Q                     (12.72, 2.31)
-LACK     output     acknowledge to the producers        (11.76, 2.31)
-RVALQ    output     validity of Q                       (14.16, 2.31)
+Q_F      output     false rail of Q                     (14.16, 2.31)
+LACK     output     acknowledge to the producers        (13.20, 2.31)
+RVALQ    output     validity of Q                       (15.60, 2.31)
 =======  =========  ==================================  ==============
 
 Every pin is Metal1 on the track grid and has two or more access points (see Pins and abstracts). A pin strip that is widened onto a grid column and comes closer than 0.22 um to its neighbour is widened over two rows only, because M1.e asks for 0.22 um along a run of more than 1 um. A_F and RST_N are drawn this way.
 
-The stage has 52 transistors. Table 2 of *Low power sub-threshold asynchronous quasi-delay-insensitive 32-bit arithmetic and logic unit based on autonomous signal-validity half-buffer* counts 44 for the same stage.
+The stage has 54 transistors. Table 2 of *Low power sub-threshold asynchronous quasi-delay-insensitive 32-bit arithmetic and logic unit based on autonomous signal-validity half-buffer* counts 44 for the same stage.
 
 ==========  =====  =========  ==========================================================
 section     paper  ASVHB_OR2  content
 ==========  =====  =========  ==========================================================
-true rail   22     24         pre-charge 3, evaluate 6, hold 0 7, hold 1 4, inverter 2,
-                              and the reset PMOS and foot
-false rail  16     18         pre-charge 3, evaluate 3, hold 0 4, hold 1 4, inverter 2,
-                              and the reset PMOS and foot
+true rail   22     25         pre-charge 3, evaluate 6, hold 0 7, hold 1 4, inverter 2,
+                              the reset PMOS and foot, and the storage capacitor
+false rail  16     19         pre-charge 3, evaluate 3, hold 0 4, hold 1 4, inverter 2,
+                              the reset PMOS and foot, and the storage capacitor
 LACK        4      4          NOR of Q_T and Q_F
 RVALQ       2      6          own NOR of Q_T and Q_F and an inverter, where the paper
                               inverts LACK
-total       44     52
+total       44     54
 ==========  =====  =========  ==========================================================
 
-The widths are those of the schematic. The evaluate NMOS are 0.5 um, the pre-charge PMOS 1.0 um, the hold devices and reset PMOS 0.3 um and the output inverters 0.74 and 1.12 um, as in INV_X1. The foot of each rail is 1.0 um and is drawn with two fingers of 0.5 um (``ng=2``), because one finger would not fit the NMOS slot of 0.94 um. Every hold device can be widened to 0.5 um without a change to the layout recipe. On 2026-12-20 a copy of the schematic with the 19 hold devices at ``w=0.5u`` was drawn with ``python3 -m snugring.devices ASVHB_OR2`` and ``python3 cells/ASVHB_OR2/layout.py`` of this recipe. On it ``signoff run signoff/snugring.toml --only drc,lvs`` passed, with no violation from the kit's decks ``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc`` and an extracted netlist that matched the schematic. ``python3 -m snugring.lef ASVHB_OR2`` wrote its LEF.
+The widths are those of the schematic. The evaluate NMOS are 0.5 um, the pre-charge PMOS 1.0 um, the hold devices and reset PMOS 0.3 um and the output inverters 0.74 and 1.12 um, as in INV_X1. The foot of each rail is 1.0 um and is drawn with two fingers of 0.5 um (``ng=2``), because one finger would not fit the NMOS slot of 0.94 um. Every hold device can be widened to 0.5 um without a change to the layout recipe. On 2026-12-20 a copy of the schematic with the 19 hold devices at ``w=0.5u`` was drawn with ``python3 -m snugring.devices ASVHB_OR2`` and ``python3 cells/ASVHB_OR2/layout.py`` of this recipe, with the storage capacitors. On it ``signoff run signoff/snugring.toml --only drc,lvs`` passed, with no violation from the kit's decks ``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc`` and an extracted netlist that matched the schematic. ``python3 -m snugring.lef ASVHB_OR2`` wrote its LEF.
 
-The cell is 47 sites (22.56 um) wide and has an area of 123.18 um². The plan estimated about 43 sites (20.64 um, 112.7 um²), so the drawn cell is 4 sites or 9 % wider. It places 1.11 transistors per site, against 1.2 for C2_X1 (12 transistors in 10 sites). The area is the figure ``ASVHB_OR2.area_um2`` of ``signoff run signoff/snugring.toml --only drc,lvs,abutment,lef,original,pex`` on 2026-12-20.
+Each storage node carries an NMOS capacitor (XNT13 on S_T, XNF10 on S_F) with its gate on the node and its source, drain and body on VSS. It is 0.94 um wide, the height of the NMOS slot, and is in inversion while its node is high, which is when the node belongs to the null rail. In the handshake bench an input edge couples into the storage node of the null rail, through the Metal2 of B_F and LVALB beside both nodes and through the gate of the pre-charge PMOS on RACK, and without the capacitors the node stepped by up to 15 % of the supply (*Benches of the state-holding cells*, section Handshake bench of ASVHB_OR2). The capacitor of S_F is 1.03 um long. That of S_T is 0.90 um long, the most that fits between the true tie column and the LACK NOR at this cell width. S_F has the larger step at five of the six points of that bench, so it keeps the longer capacitor.
+
+The cell is 53 sites (25.44 um) wide and has an area of 138.9 um². The capacitors take three sites on each side of the NORs. The plan estimated about 43 sites (20.64 um, 112.7 um²), so the drawn cell is 10 sites or 23 % wider. It places 1.02 transistors per site, against 1.2 for C2_X1 (12 transistors in 10 sites). The area is the figure ``ASVHB_OR2.area_um2`` of ``signoff run signoff/snugring.toml --only drc,lvs,abutment,lef,original,pex`` on 2026-12-20.
 
 The devices stand in columns that share their diffusion, with the NMOS and PMOS of a column on one gate strip wherever both take the same input. From left to right the cell holds the following parts. The two true islands are placed so that the strips of their pins lie on grid columns.
 
@@ -195,18 +197,18 @@ part                                           Activ x (um)      gate strips, le
 =============================================  ================  ==============================
 true evaluate and hold 0                       0.675 to 4.035    A_T, A_F, B_T, B_T, B_F, RACK
 true hold 1, pre-charge, reset and foot        4.555 to 7.975    Q_T, RACK, LVALB, LVALA, RST_N
-S_T inverter                                   8.505 to 9.315    S_T
-tie column                                     9.690 to 9.990
-LACK NOR, RVALQ NOR and RVALQ inverter         10.200 to 14.200  Q_T, Q_F, Q_T, Q_F, vn
-tie column                                     14.490 to 14.790
-S_F inverter                                   15.065 to 15.875  S_F
-false hold 1, pre-charge, reset and foot       16.640 to 20.060  RST_N, LVALA, LVALB, RACK, Q_F
-false evaluate and hold 0                      20.315 to 22.145  RACK, B_F, A_F
+tie column                                     8.730 to 9.030
+S_T capacitor and inverter                     9.240 to 11.360   S_T
+LACK NOR, RVALQ NOR and RVALQ inverter         11.640 to 15.640  Q_T, Q_F, Q_T, Q_F, vn
+tie column                                     15.930 to 16.230
+S_F inverter and capacitor                     16.505 to 18.755  S_F
+false hold 1, pre-charge, reset and foot       19.520 to 22.940  RST_N, LVALA, LVALB, RACK, Q_F
+false evaluate and hold 0                      23.195 to 25.025  RACK, B_F, A_F
 =============================================  ================  ==============================
 
-The true and false parts lie on opposite sides of the NORs, so the storage nodes are far apart. The least spacing between source or drain Activ connected to S_T and that connected to S_F, through Cont, Metal1, Via1 and Metal2, is 9.685 um, and the least spacing between the whole Activ islands that hold them is 8.665 um. The library plan asks for at least 1.0 um. Both figures come from ``python3 -m studies.storage_spacing ASVHB_OR2``, run on 2026-12-20 on the layout of this recipe.
+The true and false parts lie on opposite sides of the NORs, so the storage nodes are far apart. The least spacing between source or drain Activ connected to S_T and that connected to S_F, through Cont, Metal1, Via1 and Metal2, is 12.565 um, and the least spacing between the whole Activ islands that hold them is 11.545 um. The library plan asks for at least 1.0 um. Both figures come from ``python3 -m studies.storage_spacing ASVHB_OR2``, run on 2026-12-20 on the layout of this recipe.
 
-The inner ring segments carry no Cont, and at 22.56 um the cell is too wide for the rail contacts alone to reach them within the 6 um of LU.d and LU.d1. Two tie columns are placed with ``Cell.tie_column``, at x = 9.84 um and 14.64 um on either side of the NORs. The rules bench (``python3 -m snugring.rules ASVHB_OR2``, run on 2026-12-20) gave 0 ring breaks, 57 tie contacts on the tie with fewer and 0 unreached tie pieces.
+The inner ring segments carry no Cont, and at 25.44 um the cell is too wide for the rail contacts alone to reach them within the 6 um of LU.d and LU.d1. Two tie columns are placed with ``Cell.tie_column``, at x = 8.88 um and 16.08 um. The true column must lie within about 9.9 um of the left edge, because the reach from the left end of the ring ends at 3.84 um on the ntap1 inner segment. It therefore stands just after the S_T vertical, and S_T crosses it in Metal1 on the one free track of the column (y = 2.33 um to 2.49 um) to the gate strip of its inverter, which joins the capacitor at the NMOS gate head. The rules bench (``python3 -m snugring.rules ASVHB_OR2``, run on 2026-12-20) gave 0 ring breaks, 63 tie contacts on the tie with fewer and 0 unreached tie pieces.
 
 Metal2 is used where Metal1 cannot make the connection. Because every gate is contacted between its slot and the inner ring segment, a diffusion node between two gates can be wired in Metal1 only below the NMOS or above the PMOS, and a rail contact between two such nodes cuts that wiring. The gate strips fill the band between the gate heads, so a net crosses the strip of another net only in Metal2. Metal2 therefore carries the following nets.
 

@@ -145,7 +145,7 @@ The plan was changed after the first cells were drawn, and *Design review of the
      - high
      - Cells wider than about 14 sites place tie columns strapped to their rail. The ring-contact rule measures the distance along the diffusion, as the kit's deck does.
      - signoff drc on ASVHB_OR2 and ASVHB_MUX2, and a case of the ring-contact rule with a ring of 16 sites.
-     - Partly. The tie-contact rule measures the reach along the diffusion, and ``tests/test_rules.py`` holds rings of 16 sites with and without a tie column. With full rail contact rows a plain ring first falls out of reach at 17 sites, so the 16-site case without a column has its rail contacts near the ends removed (*Own layout rules*, section Tie contacts). ASVHB_OR2 is drawn at 47 sites with two tie columns, and signoff drc and its tie rows pass on it. ASVHB_MUX2 is not drawn yet.
+     - Partly. The tie-contact rule measures the reach along the diffusion, and ``tests/test_rules.py`` holds rings of 16 sites with and without a tie column. With full rail contact rows a plain ring first falls out of reach at 17 sites, so the 16-site case without a column has its rail contacts near the ends removed (*Own layout rules*, section Tie contacts). ASVHB_OR2 is drawn at 53 sites with two tie columns, and signoff drc and its tie rows pass on it. ASVHB_MUX2 is not drawn yet.
    * - N3
      - Characterising the two ASVHB stages at the cost per arc edge of C2_X1 (about 22 CPU-seconds), with LACK and RVALQ repeating every edge, takes up to 180 CPU-minutes, more than the whole CI budget of 120.
      - high

@@ -50,7 +50,7 @@ A particle strike that upsets both nodes of a storage pair gives an illegal code
 
 The nodes are found as nets of the shared extraction of the tie contact rule, so a node is connected through Cont, Metal1, Via1 and Metal2. The Activ of a node is its source and drain diffusion. GatPoly is removed from Activ first, because a channel separates the source of a transistor from its drain, and the rest is split into separate pieces. Each piece that a Cont of the node overlaps belongs to the node, and Activ with no Cont of the node is not counted. Connection is not followed through Activ. A piece that carries a Cont of the node and one of another metal net still belongs to the node, but the other pieces of that other net do not.
 
-The distance is measured between the outlines of the two nodes' Activ, edge to edge and corner to corner, and is rounded down to whole database units (1 nm). A diagonal spacing just below 1.0 um is therefore printed as 0.999 and not as 1.0. Activ that touches or overlaps gives 0. When a cell has more than one pair, each pair's distance is written to standard error. The row ``storage_spacing_ASVHB_OR2`` bounds the figure of ASVHB_OR2, which is 9.685 um in the drawn cell, because the NOR gates, both output inverters and both tie columns lie between S_T and S_F.
+The distance is measured between the outlines of the two nodes' Activ, edge to edge and corner to corner, and is rounded down to whole database units (1 nm). A diagonal spacing just below 1.0 um is therefore printed as 0.999 and not as 1.0. Activ that touches or overlaps gives 0. When a cell has more than one pair, each pair's distance is written to standard error. The row ``storage_spacing_ASVHB_OR2`` bounds the figure of ASVHB_OR2, which is 12.565 um in the drawn cell, because the NOR gates, both output inverters, both storage capacitors and both tie columns lie between S_T and S_F.
 
 The storage-pair fault of the specification has no patch yet. signoff extracts a cell, and requires its layout to match its schematic, before it runs any bench of the cell, the rules bench included. In the drawn ASVHB_OR2 the metal of S_T covers the only free Activ next to the Activ of S_T, the metal of S_F does the same beside S_F, and between the two halves no Metal1 track and only the Metal2 tracks over the rails run free. A patch that only moves Activ therefore breaks the cell's match with its schematic. Two such patches were tried on 2026-12-20 in a copy of the project. One cut out the NOR gates and the inverters and slid the false half left, the other exchanged the false half with them, leaving a seam of one site at each cut. Both brought the Activ of S_F 0.9 um from that of S_T, and ``python3 -m snugring.rules ASVHB_OR2`` printed ``ASVHB_OR2_storage_spacing_um = 0.9`` on each. signoff could not extract the first (ports Q_F, LACK and RVALQ had lost their labels) and found that the second did not match the schematic (the cut routes of A_F, B_F, LVALA and LVALB), so the spacing row got no value from either. A patch that the spacing row can catch needs a second floorplan of the stage whose two halves face each other and whose routes stay whole. It stands on signoff/pending as ``brief:fault_storage_spacing``.
 
