@@ -469,7 +469,7 @@ ss −40 C 0.6 V  5       100.65 %  100.13 %  24
 
 The droop rows catch the fault at all six points and the errors rows at the three points of 0.6 V. At 1.2 V the storage capacitor slows the sag of the null node under the stress, so the node falls by about 45 % of the supply within a stall and the output stays below half the supply. At 0.6 V the nodes flip. Before the capacitors were added, the nodes also flipped at 1.2 V (34 to 36 errors), and at 0.6 V the stage returned to null and evaluated again on the same code, so that two or three loops ran extra cycles.
 
-The ``[[fault]]`` entry names ``spec:handshake_or2_errors_tt``, because signoff's fault check requires the named row to pass without the fault, and the droop rows failed on the stage without capacitors. ``signoff run --only faults`` on 2026-12-20, with the bench of commit ffe7d45 and a configuration that held only this fault, passed against ``handshake_or2_errors_tt`` on that stage, caught by the value 34 at 1.2 V and by the missing value at 0.6 V. It was not run again with the capacitors. The errors rows still fail at 0.6 V, and the droop rows now pass on the correct stage and fail with the fault at every point.
+The ``[[fault]]`` entry names ``spec:handshake_or2_droop_tt``, which the correct stage with its storage capacitors meets and the stage without hold 0 fails at every point. Before the capacitors were added the droop rows failed on the correct stage, and signoff's fault check, which requires the named row to pass without the fault, then took ``handshake_or2_errors_tt`` instead. The errors rows fail with the fault at the 0.6 V points only.
 
 Tests
 ~~~~~
