@@ -48,7 +48,7 @@ sidestates: extract
 	@$(call timed,sidestates,for corner in $(CORNERS); do \
 		$(PYTHON) -m snugring.sidestates --cell ASVHB_OR2 --pin RST_N --edge fall --corner $$corner \
 			--lib lib/snugring_$${corner}_*.lib \
-			--netlist build/extracted/ASVHB_OR2.spice --slew 0.12 --load 0.05 \
+			--netlist build/extracted/ASVHB_OR2.spice --slew 0.01 --load 0.05 \
 			--work build/sidestates/$$corner || exit 1; done)
 
 # copy the views just built over the committed ones

@@ -230,17 +230,17 @@ The limit is five times the 10 nA stress of the handshake benches. The rows ``ke
 Results
 ~~~~~~~
 
-The figures below come from ``python3 studies/asvhb_sizing.py table`` on 2026-12-20, which took 14 minutes, on the schematic of ASVHB_OR2 with every hold device at 0.3 um. The same keeper figures were given by ``signoff sim signoff/snugring.toml keeper_or2 --schematic`` at each point on the same day, with ASVHB_OR2 added to the library's cells in a working copy of the configuration.
+The figures below come from ``python3 studies/asvhb_sizing.py table`` on 2026-12-20, on the schematic of ASVHB_OR2 with every hold device at 0.3 um and with its storage capacitors. The run took about 14 minutes on four cores shared with other runs. The same keeper figures were given by ``signoff sim signoff/snugring.toml keeper_or2 --schematic`` at each point on the same day, with ASVHB_OR2 added to the library's cells in a working copy of the configuration.
 
 ==============  ==============  ================  ===============  ==============
 point           critical        weakest state     forward latency  return latency
 ==============  ==============  ================  ===============  ==============
-tt 25 C 1.2 V   5495 nA         t0_atbn_v11_r1    0.217 ns         0.177 ns
-tt 25 C 0.6 V   402.6 nA        t0_atbn_v11_r1    2.860 ns         1.619 ns
-ss 125 C 1.2 V  4230 nA         t0_atbn_v11_r1    0.282 ns         0.219 ns
-ss 125 C 0.6 V  324.3 nA        t0_atbn_v11_r1    3.298 ns         1.807 ns
-ss −40 C 1.2 V  5025 nA         t0_atbn_v11_r1    0.255 ns         0.210 ns
-ss −40 C 0.6 V  92.18 nA        t0_atbn_v11_r1    12.12 ns         6.726 ns
+tt 25 C 1.2 V   5495 nA         t0_atbn_v11_r1    0.371 ns         0.287 ns
+tt 25 C 0.6 V   402.6 nA        t0_atbn_v11_r1    4.932 ns         2.656 ns
+ss 125 C 1.2 V  4230 nA         t0_atbn_v11_r1    0.460 ns         0.342 ns
+ss 125 C 0.6 V  324.3 nA        t0_atbn_v11_r1    5.667 ns         2.956 ns
+ss −40 C 1.2 V  5025 nA         t0_atbn_v11_r1    0.430 ns         0.331 ns
+ss −40 C 0.6 V  92.18 nA        t0_atbn_v11_r1    19.96 ns         10.77 ns
 ==============  ==============  ================  ===============  ==============
 
 The weakest state is the same at every point. It is hold 0 of the true rail with A_T = 1, B null and RACK = 1, where S_T is held through XPT5, the parallel pair XPT7 and XPT8, and XPT10 and XPT11 in series, the longest PMOS stack of the cell. At ss, −40 C and 0.6 V the weakest path of each section gave:
@@ -257,7 +257,7 @@ either rail, hold 1    t1_anbn_v10_r0, XNT7 XNT8 XNT9  241.6 nA
 
 The worst off-state leakage into a storage node at ss, 125 C and 1.2 V is 0.974 nA, in the state ``t1_atbt_v10_r0`` (S_T held low with A and B true, LVALA = 1 and RACK = 0). It was taken over all 220 states, with each node forced to its held rail by a voltage source whose current is the leakage. It is 1/4300 of the least critical current at that point.
 
-The forward latency runs from the last data input at half the supply to Q at half the supply. LVALA and LVALB rise with that input, and a validity input does not gate the evaluate network, so the data edge is the one that completes the code. The return latency runs from RACK falling to Q falling, with the data null and both validity inputs already low. Every valid code was run with A last and with B last, with 5 fF on Q_T, Q_F, LACK and RVALQ and input ramps of 0.1 ns. The slowest forward case at every point is A = 1, B = 1 with B last.
+The forward latency runs from the last data input at half the supply to Q at half the supply. LVALA and LVALB rise with that input, and a validity input does not gate the evaluate network, so the data edge is the one that completes the code. The return latency runs from RACK falling to Q falling, with the data null and both validity inputs already low. Every valid code was run with A last and with B last, with 5 fF on Q_T, Q_F, LACK and RVALQ and input ramps of 0.1 ns. The slowest forward case at every point is A = 1, B = 1 with B last, and the slowest return is A = 0, B = 0 with B last. The storage capacitors lengthened both latencies by 60 % to 71 % at every point. Without them the same study gave 0.217 ns and 0.177 ns at tt, 25 C and 1.2 V, and 12.12 ns and 6.726 ns at ss, −40 C and 0.6 V. The critical currents did not change, because no keeper path passes through a capacitor.
 
 Hold device widths
 ~~~~~~~~~~~~~~~~~~
@@ -670,23 +670,22 @@ No other check simulates the reset current, so it was compared with the currents
 2. Every device of the stage alone, each terminal held by its own source at the voltage of its net in the first run. The current that a device draws from the nets fed by VDD (VDD and every inner net above half the supply) is the sum of its terminal currents on those nets. The sum over the devices is the second estimate. Each device is counted as on or off by its gate voltage.
 3. A hand sum from single devices at rail biases. Every net is taken at its nearest rail. Each device of the stage is matched with a device of its width alone, off with VDD across its channel, on with VDD across its gate oxide, or off with both diffusions at the other rail from its gate. Each case contributes the current that the single device draws from VDD. An off device whose low end floats between off devices (above 10 % of the supply) is the upper device of an off stack and is left out.
 
-On 2026-12-20 the study gave the following, in pA. The bench figure is ``reset_current_STAGE_ua`` of the runs above.
+On 2026-12-20 the study gave the following, in pA, on the extracted stage with its storage capacitors (``PYTHONPATH=. python3 studies/reset_current.py --codes a1b1 null``). The devices alone gave the stage's current to within 1e-7 in every row, so their column is left out.
 
-==============  ======  =======  ========  ==================  ==================  ==================  ================
-point           stage   bench    devices   off devices         gates of on PMOS    gates of on NMOS    unit devices
-                        figure   alone
-==============  ======  =======  ========  ==================  ==================  ==================  ================
-tt 25 C 1.2 V   a1b1    330.08   330.08    193.73 (58.7 %)     77.03 (23.3 %)      59.32 (18.0 %)      350.90 (+6.3 %)
-tt 25 C 1.2 V   null    376.12   376.12    177.26 (47.1 %)     139.54 (37.1 %)     59.33 (15.8 %)      401.25 (+6.7 %)
-ss 125 C 1.2 V  a1b1    1944.62  1944.62   1881.35 (96.7 %)    37.00 (1.9 %)       26.27 (1.4 %)       2060.46 (+6.0 %)
-ss 125 C 1.2 V  null    1873.46  1873.46   1783.34 (95.2 %)    66.84 (3.6 %)       23.28 (1.2 %)       2130.63 (+13.7 %)
-ss −40 C 1.2 V  a1b1    27.509   27.509    0.932 (3.4 %)       16.84 (61.2 %)      9.74 (35.4 %)       30.65 (+11.4 %)
-ss −40 C 1.2 V  null    41.101   41.101    0.860 (2.1 %)       30.48 (74.2 %)      9.76 (23.7 %)       45.22 (+10.0 %)
-==============  ======  =======  ========  ==================  ==================  ==================  ================
+==============  ======  ========  ==================  ==================  ==================  ================
+point           code    stage     off devices         gates of on PMOS    gates of on NMOS    unit devices
+==============  ======  ========  ==================  ==================  ==================  ================
+tt 25 C 1.2 V   a1b1    1262.40   193.74 (15.3 %)     77.029 (6.1 %)      991.63 (78.6 %)     1284.38 (+1.7 %)
+tt 25 C 1.2 V   null    1308.44   177.26 (13.5 %)     139.54 (10.7 %)     991.64 (75.8 %)     1334.72 (+2.0 %)
+ss 125 C 1.2 V  a1b1    2405.10   1881.37 (78.2 %)    37.001 (1.5 %)      486.72 (20.2 %)     2521.56 (+4.8 %)
+ss 125 C 1.2 V  null    2333.93   1783.36 (76.4 %)    66.838 (2.9 %)      483.74 (20.7 %)     2591.73 (+11.0 %)
+ss −40 C 1.2 V  a1b1    172.94    0.932 (0.5 %)       16.836 (9.7 %)      155.18 (89.7 %)     176.24 (+1.9 %)
+ss −40 C 1.2 V  null    186.54    0.860 (0.5 %)       30.480 (16.3 %)     155.19 (83.2 %)     190.81 (+2.3 %)
+==============  ======  ========  ==================  ==================  ==================  ================
 
-The devices alone add up to the stage's current within 2e-5 at every point and code, and the unit-device sums lie 5.6 % to 13.7 % above it. The other three valid codes lie within 2.7 % of a1b1 at each point. The unit-device sum is high for two reasons. The foot of the true rail has less than 1.2 V across it (0.97 V at tt, 25 C on the schematic), and at ss, 125 C its two fingers draw 63.0 pA each against 73.4 pA for a single device with 1.2 V. The kit's model also makes the gate current depend on the diffusion geometry, and a 1 um PMOS that shares a diffusion (pd = 1.38 um) tunnels 11 % less than one with the kit's default geometry (2.93 pA against 3.28 pA at ss, −40 C).
+The unit-device sums lie 1.7 % to 11.0 % above the stage. The unit-device sum is high for two reasons. The foot of the true rail has less than 1.2 V across it (0.97 V at tt, 25 C on the schematic), and at ss, 125 C its two fingers draw less than a single device with 1.2 V. The kit's model also makes the gate current depend on the diffusion geometry, and a 1 um PMOS that shares a diffusion (pd = 1.38 um) tunnels 11 % less than one with the kit's default geometry (2.93 pA against 3.28 pA at ss, −40 C, a run of the stage before its capacitors).
 
-An earlier comparison that summed the leakage of the off devices agreed within 5 % only at ss, 125 C. The table shows why. The off devices carry 96.7 % of the current at ss, 125 C, but 58.7 % at tt, 25 C and 3.4 % at ss, −40 C, where gate tunnelling of the on devices carries the rest. The on PMOS alone do not close the gap. They are the reset PMOS, the hold-0 and pre-charge devices whose gates are low, and the PMOS of the two NORs. The on NMOS are the NMOS of the two output inverters, gated by S_T and S_F, and the NMOS of the RVALQ inverter, gated by vn. A sum without them stays 18 % short at tt, 25 C and 35 % short at ss, −40 C. A comparison with the transient current at the end of the hold, which still carries the charging of the evaluate stack, would miss by a factor of four to six at ss, −40 C.
+The storage capacitors carry most of the current where the off devices leak little. Their gates sit on S_T and S_F, which reset holds high, and each tunnels about 0.45 nA at tt, 25 C, which is 73 % of the stage's current there and 90 % at ss, −40 C. Before the capacitors were added the stage drew 330 pA (a1b1) and 376 pA (null) at tt, 25 C, 1945 pA and 1873 pA at ss, 125 C, and 28 pA and 41 pA at ss, −40 C, all on the extracted stage, and an earlier comparison that summed only the leakage of the off devices agreed within 5 % at ss, 125 C alone. The on PMOS alone do not close the gap at the other points. They are the reset PMOS, the hold-0 and pre-charge devices whose gates are low, and the PMOS of the two NORs. The on NMOS are the storage capacitors, the NMOS of the two output inverters, gated by S_T and S_F, and the NMOS of the RVALQ inverter, gated by vn. A comparison with the transient current at the end of the hold, which still carries the charging of the evaluate stack, would miss by a factor of four to six at ss, −40 C on the stage without capacitors.
 
 Tests
 ~~~~~

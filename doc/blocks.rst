@@ -22,23 +22,23 @@ The block is placed and routed from the committed LEF and Liberty, as a user of 
 Chain block
 -----------
 
-The first block, ``chain``, holds three chains of eight INV_X1. Two chains start from the HI and LO outputs of one TIE, and the third from the input pin ``a``. Every inverter output is a block pin (``y_hi``, ``y_lo`` and ``y_a``, eight bits each). A C2_X1 joins the end of the third chain with the input pin ``b`` and drives the pin ``c``. An ASVHB_OR2 sits between block pins as a one-stage pipeline, with its data, validity, RACK and RST_N inputs and its rails, LACK and RVALQ outputs on pins of the same names in lower case. The core is four rows of 49 sites, so that the 47-site stage fits one row. The cells take 159 of the 196 sites, and placement leaves the rest as gaps for TAP.
+The first block, ``chain``, holds three chains of eight INV_X1. Two chains start from the HI and LO outputs of one TIE, and the third from the input pin ``a``. Every inverter output is a block pin (``y_hi``, ``y_lo`` and ``y_a``, eight bits each). A C2_X1 joins the end of the third chain with the input pin ``b`` and drives the pin ``c``. An ASVHB_OR2 sits between block pins as a one-stage pipeline, with its data, validity, RACK and RST_N inputs and its rails, LACK and RVALQ outputs on pins of the same names in lower case. The core is four rows of 55 sites, so that the 53-site stage fits one row. The cells take 165 of the 220 sites, and placement leaves the rest as gaps for TAP.
 
 The straps are kept off Metal2, as the kit's ORFS platform keeps its own straps on TopMetal1 and TopMetal2, because C2_X1 has inner Metal2 that no Metal2 strap may cross. The VDD and VSS straps are 0.84 um wide on Metal4, at a pitch of 7.68 um, with each VDD strap 3.84 um to the right of a VSS strap. Metal2 and Metal3 then carry signals and, over the rails, the landings of the via stacks.
 
 The straps are 0.84 um wide so that each via stack holds two cuts side by side along the rail. With straps of 0.44 um each stack had one cut, and its Metal2 landing of 0.20 um by 0.29 um was extended along the strap to 0.72 um to meet the Metal2 minimum area. That extension reached 0.36 um from the rail centre and lay 0.15 um from the Metal2 rows of ASVHB_OR2 at 0.51 um from its rails, and the kit's deck reported M2.b at six places. The landing of a two-cut stack is 0.61 um wide and meets the minimum area without an extension, so it stays within 0.15 um of the rail centre.
 
-The figures below come from ``python3 -m snugring.block chain`` on 2026-12-20, on the branch that brought ASVHB_OR2 into the block, with the committed LEF of every cell. The block without the stage, at 33 sites a row, ran at 84.8 % with 20 TAP fillers and 425.29 um of wire.
+The figures below come from ``python3 -m snugring.block chain`` on 2026-12-20, with the committed LEF of every cell and the 53-site ASVHB_OR2 that carries its storage capacitors. The block without the stage, at 33 sites a row, ran at 84.8 % with 20 TAP fillers and 425.29 um of wire, and with the 47-site stage in rows of 49 sites it ran at 81.1 % with 37 TAP fillers and 719.02 um of wire.
 
 =======================  ===========
 figure                   value
 =======================  ===========
-core area                513.68 um2
-cell area, without TAP   416.71 um2
-utilisation              81.1 %
+core area                576.58 um2
+cell area, without TAP   432.43 um2
+utilisation              75 %
 instances, without TAP   27
-TAP fillers              37
-routed wire length       719.02 um
+TAP fillers              55
+routed wire length       698.65 um
 =======================  ===========
 
 signoff's routed check (``signoff run signoff/snugring.toml --only routed``) passed on this block on the same day, with no DRC violation and every device matched in LVS. It does not check the block's timing, antennas or density.

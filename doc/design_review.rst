@@ -20,7 +20,7 @@ Where a row says that a test exists, it names the run in which it passed. The si
      - high
      - Every ASVHB stage has an active-low RST_N that pulls both S nodes high and cuts hold 1. The Verilog UDPs start at x.
      - The power-up bench at every corner and voltage, which requires null rails and Lack high after reset. An Icarus block test that starts from reset with every UDP at x.
-     - Partly. The power-up bench of C2_X1 ramps VDD in 10 ns and in 100 us with agreeing inputs at tt 25 C, ss 125 C and ss −40 C, each at 1.2 V and 0.6 V, and C2_X1 settled to its inputs at every point. The Verilog UDP of C2_X1 starts at x and the block test confirms it stays x until its inputs agree. The reset of the ASVHB stages and their power-up rows come with ASVHB_OR2 in release 1.
+     - Yes for C2_X1 and ASVHB_OR2. The power-up bench of C2_X1 ramps VDD in 10 ns and in 100 us with agreeing inputs at tt 25 C, ss 125 C and ss −40 C, each at 1.2 V and 0.6 V, and C2_X1 settled to its inputs at every point. The power-up bench of ASVHB_OR2 ramps VDD in 10 ns and in 100 us with RST_N low at the same six points, and in the ``signoff sim`` runs of 2026-12-20 every rail was null and LACK high after reset and one handshake then passed at every point (*Benches of the state-holding cells*, section Power-up bench of ASVHB_OR2). The Verilog UDPs of C2_X1 and ASVHB_OR2 start at x, and the chain block test confirms that the rails of the stage read x until reset. The other ASVHB stages are not drawn yet.
    * - DR2
      - Magic's gencell with only w, l and nf drew each finger at the total width, put a second gate head in the ring, and added vias and labels that merged nets after flattening.
      - high
@@ -44,7 +44,7 @@ Where a row says that a test exists, it names the run in which it passed. The si
      - medium
      - Benches also run at ss −40 C, which is the slow Monte Carlo point at 0.6 V. Phase lengths and hold widths are set from the cold case. The stress current is 10 nA.
      - Handshake bench rows at ss −40 C and 0.6 V. The Monte Carlo screen at the same point.
-     - Partly. The handshake bench of C2_X1 runs at ss −40 C and 0.6 V, and its 20 ns phase was set from that point, where the worst delay is 7.5 ns. The Monte Carlo screen comes in release 1.
+     - Partly. The handshake bench of C2_X1 runs at ss −40 C and 0.6 V, and its 20 ns phase was set from that point, where the worst delay is 7.5 ns. The handshake, reset and power-up benches of ASVHB_OR2 run there too, and their phase of 50 ns was set from that point, where the worst handshake delay of the stage with its storage capacitors is 32.85 ns. The Monte Carlo screen comes in release 1.
    * - DR6
      - A forked output that takes its Rack from one consumer only lets the fast consumer release the driver while the slow one waits, and the slow one then pairs old and new data.
      - medium
@@ -56,7 +56,7 @@ Where a row says that a test exists, it names the run in which it passed. The si
      - medium
      - The sink reacts to the output, the bench starts from reset, and each edge is run with the sink faster and slower than the source.
      - The handshake bench passes on a correct ASVHB_OR2 at every corner and voltage and fails with the hold-0 fault.
-     - Partly. The handshake bench of C2_X1 has an environment that reacts to the cell's output, starts from all inputs null, and runs each edge with either input first, so every partial state is stalled under stress. Removing a hold path from a copy of the C2_X1 schematic takes the keeper droop to 39 % or more (``tests/test_benches.py``). The ASVHB_OR2 bench and its hold-0 fault come in release 1.
+     - Partly. The handshake bench of C2_X1 has an environment that reacts to the cell's output, starts from all inputs null, and runs each edge with either input first, so every partial state is stalled under stress. Removing a hold path from a copy of the C2_X1 schematic takes the keeper droop to 39 % or more (``tests/test_benches.py``). The handshake bench of ASVHB_OR2 starts from reset, drives every code with a sink that reacts to the output, and runs each edge with the sink faster and slower than the sources. It passed every row at the six points on the stage with its storage capacitors in the ``signoff sim`` runs of 2026-12-20, and the planted fault ``tests/faults/hold0_removed.patch`` took its droop to 45 % to 110 % at every point (*Benches of the state-holding cells*, section Handshake bench of ASVHB_OR2). The Monte Carlo half of the fault comes with the Monte Carlo screen in release 1.
    * - DR8
      - A one-site TAP or FILL drawn with closed rings leaves a 0.18 um Activ notch between its vertical segments, below Act.b (0.21 um).
      - medium
@@ -85,7 +85,7 @@ Where a row says that a test exists, it names the run in which it passed. The si
 Second review
 -------------
 
-A second review of the plan, a list of four failing cases raised against the plan after the first cells were drawn, is numbered R1 to R4 here in the order in which the cases were raised. Each case holds for the plan. None of the parts it concerns is built yet, so the rule adopted for each is stated in *Cells*, and its test stands on signoff/pending.
+A second review of the plan, a list of four failing cases raised against the plan after the first cells were drawn, is numbered R1 to R4 here in the order in which the cases were raised. Each case holds for the plan. The rule adopted for each is stated in *Cells*. Where its test is not built yet, the test stands on signoff/pending.
 
 R1 and R3 concern the ASVHB stage, so each was run on a sketch of the true rail of ASVHB_OR2 taken from *snugring architecture*, section Circuits, at its first sizes (evaluate NMOS 0.5 um, pre-charge PMOS 1.0 um, hold devices at the kit's least width of 0.15 um, output inverter as INV_X1). LACK and RVALQ are formed as in the plan, with the false rail held null. The plan gives no width for the reset PMOS, so R1 was run with 0.15, 0.5 and 1.0 um. All runs used the kit's sg13_lv models at tt, 1.2 V and 25 C, with one ngspice thread each. The decks are in ``studies/review/``, and ``PYTHONPATH=. python3 studies/review/run.py`` runs them all in about 30 s of wall time and writes the figures to ``build/review/results.txt``. The figures below come from that command, run on 2026-12-19. The sketches are not library cells and were not extracted, so their figures are estimates. R2 and R4 follow from the circuit tables and the bench description of the plan and were not simulated.
 
@@ -102,7 +102,7 @@ R1 and R3 concern the ASVHB stage, so each was run on a sketch of the true rail 
      - A stage that is reset while its source holds a valid code and its consumer, also in reset, holds RACK high keeps its evaluate network on, which fights the reset pull-up of S.
      - ``run.py reset_valid``, with A_T = B_T = 1 and both validity inputs and RACK high. With the plan's reset the sketch drew 46, 66 and 67 uA while reset was held, for a reset PMOS of 0.15, 0.5 and 1.0 um, and S_T settled at 0.27, 0.87 and 1.06 V. With the 0.15 um PMOS, Q_T stayed at 1.2 V and LACK at 0 V through the reset. With the wider ones both rails went null, so a bench that reads only levels would pass the fight. With the reset NMOS as a common foot of 1.0 um, the sketch drew 0.2 nA at each width, with S_T at 1.2 V, Q_T at 0 V and LACK at 1.2 V, and it evaluated the held code once reset was released. ``run.py foot_delay`` gives the cost of the foot. The delay from B_T to Q_T grows from 165 ps to 208, 186 and 174 ps with a foot of 0.5, 1.0 and 2.0 um.
      - The RST_N NMOS of each rail is a common foot under the evaluate network and hold 1. Reset stays at four transistors per stage.
-     - A case of the ASVHB handshake bench that asserts and releases reset with valid inputs and RACK high, with the levels and the supply current limit given in *Cells*. It is on signoff/pending as ``brief:bench_reset_valid``.
+     - The reset bench of ASVHB_OR2 (*Benches of the state-holding cells*, section Reset bench of ASVHB_OR2) holds each valid code with both validity inputs and RACK high through reset. In the ``signoff sim`` runs of 2026-12-20, at the six points, both rails stayed null and LACK high in reset, the supply current of a stage in reset was at most 1951 pA at 1.2 V against the limit of 1 uA, and every stage evaluated its held code exactly once after the release. The figures come from the stage before its storage capacitors were added.
    * - R2
      - Every ASVHB stage resets to null, so a loop that keeps state as a token (an XOR2 whose B returns from its output through further stages) starts empty and waits for ever.
      - Not simulated. No planned stage leaves reset with a valid code, and the input-complete MUX2 cannot inject a token, because it also waits for its unselected input, which is the empty loop. The planned blocks are feed-forward, so none of them would show it.
@@ -112,12 +112,12 @@ R1 and R3 concern the ASVHB stage, so each was run on a sketch of the true rail 
      - A stage does not acknowledge the rise of its validity inputs. When RVALQ of a producer is inverted from a loaded LACK net, RACK can fall first, and the stage then pre-charges with valid inputs and fires again on the same data.
      - ``run.py late_validity``, with A and B valid from 2 ns, RACK falling at 4 ns and rising at 8 ns. With LVALA and LVALB held low until 11 ns, S_T rose to 1.2 V and Q_T fell 0.20 ns after RACK, while A_T was still at 1.2 V. LACK returned to 1.2 V, and Q_T rose again 0.18 ns after RACK rose, a second token from the same data. With the validity rising at 2.5 ns, Q_T stayed at 1.2 V and LACK at 0 V.
      - RVALQ is driven by a separate NOR of the rails and an inverter, which adds four transistors per stage. Each routed stage is checked at all corners for its validity inputs rising before its RACK falls, with a margin.
-     - A relative timing check of the routed blocks at all corners. It is on signoff/pending as ``brief:check_validity_race``.
+     - A relative timing check of the routed blocks at all corners. It is on signoff/pending as ``brief:check_validity_race``. The handshake bench of ASVHB_OR2 raises each validity input with its data or 10 ns after it, always before RACK can fall, and the stage met every row so driven, which shows the rule holds for the stage alone.
    * - R4
      - The handshake bench raises and nulls a whole input code at once, so no partial state is stalled, and the weakest keeper states are not tested.
      - Not simulated. In the hold 0 network of ASVHB_OR2, A_T = 1 with B null and RACK high leaves a path of four series PMOS (B_T, B_F, A_F or B_T, and Q), against three with all inputs null. Once RACK has fallen, hold 1 rests on one validity input alone when the other producer nulls late. A MUX2 that fires before its unselected input arrives also passes such a bench.
      - The handshake and Monte Carlo benches raise and null each input separately in each order, with a stressed stall in every partial state in which the outputs must hold.
-     - The handshake bench of C2_X1 (*Benches of the state-holding cells*, section Handshake bench of C2_X1) follows the rule. For the ASVHB stages and the Monte Carlo harness it is on signoff/pending as ``brief:bench_partial_arrival``.
+     - The handshake benches of C2_X1 and ASVHB_OR2 (*Benches of the state-holding cells*) follow the rule. The bench of ASVHB_OR2 stalls in 31 states, among them the weakest keeper state and the six states in which hold 1 rests on one validity input alone. For ASVHB_MUX2 and the Monte Carlo harness it is on signoff/pending as ``brief:bench_partial_arrival``.
 
 Second round of the plan review
 -------------------------------

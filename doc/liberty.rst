@@ -147,55 +147,55 @@ The ``[index]`` table of the stage's metadata gives its pins shorter indices tha
 index    input slew (ns)             load (pF)
 =======  ==========================  ==============================
 data     0.01, 0.12, 0.24, 0.5       0.001, 0.013, 0.025, 0.05
-control  0.12, 0.24                  0.001, 0.05
+control  0.01, 0.24                  0.001, 0.05
 =======  ==========================  ==============================
 
 Each index holds 0.24 ns and 0.05 pF, where the Verilog delays are read, and starts below that point, so that every slow-corner table reaches below the typical delay of the Verilog view. The outputs of the stage therefore have a ``max_capacitance`` of 0.05 pF, which lies within the 40 fF to 60 fF of a block net with eight inputs.
 
-The stage has 301 stable states. Its leakage is given by the levels of its outputs, in four groups, each measured in 16 of its states. The figures below come from ``make library`` on 2026-12-20, on the extracted netlist of the drawn stage.
+The stage has 301 stable states. Its leakage is given by the levels of its outputs, in four groups, each measured in 16 of its states. The figures below come from ``make library`` on 2026-12-20, on the extracted netlist of the stage with its storage capacitors. The gate current of the capacitor of each null rail is most of the leakage at tt, so the all-null group leaks most there.
 
 ============================  ===========  ===========
 condition                     tt (pW)      ss (pW)
 ============================  ===========  ===========
-``!Q_T&!Q_F&LACK&!RVALQ``     479.88       1852.9
-``!Q_T&Q_F&!LACK&RVALQ``      552.66       2383
-``Q_T&!Q_F&!LACK&RVALQ``      514.22       2555.5
+``!Q_T&!Q_F&LACK&!RVALQ``     1598.7       2117
+``!Q_T&Q_F&!LACK&RVALQ``      1076.5       2506.3
+``Q_T&!Q_F&!LACK&RVALQ``      1109.2       2696.4
 ``Q_T&Q_F&!LACK&RVALQ``       485.02       2106.8
-``cell_leakage_power``        507.94       2224.6
+``cell_leakage_power``        1067.3       2356.6
 ============================  ===========  ===========
 
 Cost
 ~~~~
 
-The characterisation of ASVHB_OR2 at both corners is capped at 15 CPU-minutes on two cores. Its cost is set by the number of side states and grid points, because every side state of an edge is screened once at the middle of the arc's index and only the slowest is run over the whole index. Screening is made at the first corner only, with three times the time step of a table run. A run on the schematic that screened at both corners with the table step took 1313 s of CPU time, and the two shortcuts moved no screened delay by more than 0.23 %. On the extracted netlist, before the recovery and removal runs were added, it took 13.8 CPU-minutes on two cores, as recorded in *CI time budget*. With them, ``taskset -c 0,1 python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` took 714.5 s of CPU time (11.9 CPU-minutes) and 369 s of wall time in a later run on 2026-12-20, on another machine of 8 cores whose other six cores ran short jobs meanwhile. The two figures come from different machines, so the drop from one to the other is not the method's.
+The characterisation of ASVHB_OR2 at both corners is capped at 15 CPU-minutes on two cores. Its cost is set by the number of side states and grid points, because every side state of an edge is screened once at the middle of the arc's index and only the slowest is run over the whole index. Screening is made at the first corner only, with three times the time step of a table run. A run on the schematic that screened at both corners with the table step took 1313 s of CPU time, and the two shortcuts moved no screened delay by more than 0.23 %. On the extracted netlist, before the recovery and removal runs were added, it took 13.8 CPU-minutes on two cores, as recorded in *CI time budget*. With them, ``taskset -c 0,1 python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` took 714.5 s of CPU time (11.9 CPU-minutes) and 369 s of wall time in a later run on 2026-12-20, on another machine of 8 cores whose other six cores ran short jobs meanwhile. The two figures come from different machines, so the drop from one to the other is not the method's. After the storage capacitors were added and the control index moved to 0.01 ns, the same command took 786.8 s of CPU time (13.1 CPU-minutes) and 412 s of wall time on 2026-12-20, on cores 2 and 3 of a machine whose other cores ran the sizing study, the unit tests and ``make sidestates`` meanwhile.
 
 Checks
 ~~~~~~
 
-``signoff run signoff/snugring.toml`` was run on 2026-12-20 on the extracted netlist of the drawn stage, with the Liberty written by ``make library`` and the legal key of the stage in its ``[[cell]]`` entry. The liberty check passed 57 of 57 items and the logic check 34 of 34. The arcs check passed 227 of 230 items. The three that failed are arcs of the falling RST_N.
+``signoff run signoff/snugring.toml`` was run on 2026-12-20 on the extracted netlist of the stage with its storage capacitors, with the Liberty written by ``make library`` and the legal key of the stage in its ``[[cell]]`` entry. The liberty check passed 57 of 57 items and the logic check 34 of 34. The arcs check passed 231 of 234 items, the recovery and removal items among them. The three that failed are arcs of the falling RST_N, simulated at the 10 ps slew of the control index.
 
 ==========  ======  ===============  ===========  ===============  ===========================================
 corner      arc     output edge      table        signoff          side state that signoff took as the slowest
 ==========  ======  ===============  ===========  ===============  ===========================================
-tt          RST_N   LACK rise        964.6 ps     918.4 ps         A_T, B_T, LVALA, LVALB, RACK high
-tt          RST_N   RVALQ fall       799.8 ps     756.4 ps         the same
-ss          RST_N   RVALQ fall       1263 ps      1196 ps          the same
+tt          RST_N   LACK rise        1057 ps      1005 ps          A_T, B_T, LVALA, LVALB, RACK high
+tt          RST_N   RVALQ fall       889.9 ps     841.3 ps         the same
+ss          RST_N   RVALQ fall       1442 ps      1366 ps          the same
 ==========  ======  ===============  ===========  ===============  ===========================================
 
-Each table holds the slowest of every side state that legal single-pin changes reach from power-up, and the arcs check compares it with the slowest of the side states that it simulates itself, which did not hold the slower ones. An earlier run of the same checks on the schematic showed the same for 17 items of the same edge, and the characteriser's decks gave 428.4 ps for signoff's slowest state of RST_N to Q_T falling at tt against 424.1 ps in signoff, so the two simulations agree on a state that both run. These items stand on signoff/pending as a 'tool:' row.
+Each table holds the slowest of every side state that legal single-pin changes reach from power-up, and the arcs check compares it with the slowest of the side states that it simulates itself, which did not hold the slower ones. An earlier run of the same checks on the schematic, before the storage capacitors, showed the same for 17 items of the same edge, and the characteriser's decks gave 428.4 ps for signoff's slowest state of RST_N to Q_T falling at tt against 424.1 ps in signoff, so the two simulations agree on a state that both run. These items stand on signoff/pending as a 'tool:' row.
 
-``python3 -m snugring.sidestates`` stands in for them. It runs every side state of one input edge at one point of the arc's index in a single deck, and fails when the table entry lies more than 5 % or 2 ps from the slowest of them. ``make sidestates`` runs it for the falling RST_N at 0.12 ns and 0.05 pF, against the committed Liberty of each corner, in every ``make test``. On 2026-12-20 it gave the following at tt.
+``python3 -m snugring.sidestates`` stands in for them. It runs every side state of one input edge at one point of the arc's index in a single deck, and fails when the table entry lies more than 5 % or 2 ps from the slowest of them. ``make sidestates`` runs it for the falling RST_N at 0.01 ns and 0.05 pF, the point that signoff's arcs check takes, against the committed Liberty of each corner, in every ``make test``. On 2026-12-20 it gave the following at tt.
 
 ======  ===========  ===========  ==========  ===========  ======================
 corner  output edge  side states  table       slowest      result
 ======  ===========  ===========  ==========  ===========  ======================
-tt      Q_T fall     122          509.1 ps    509.1 ps     pass
-tt      Q_F fall     114          473.0 ps    473.0 ps     pass
-tt      LACK rise    173          964.6 ps    964.6 ps     pass
-tt      RVALQ fall   173          799.8 ps    799.8 ps     pass
+tt      Q_T fall     122          583.7 ps    583.7 ps     pass
+tt      Q_F fall     114          567.0 ps    567.0 ps     pass
+tt      LACK rise    173          1057.2 ps   1057.2 ps    pass
+tt      RVALQ fall   173          889.9 ps    889.9 ps     pass
 ======  ===========  ===========  ==========  ===========  ======================
 
-The Verilog view reads each delay from the tt table at 0.24 ns and 0.05 pF. The project's Verilog writer requires that entry to lie within the table of every corner. With the shorter indices as first drawn, starting at 0.04 ns and 0.006 pF, and with the delay point then at 0.12 ns and 0.013 pF, it refused the stage, because its ss tables started above the tt delays (A_F to Q_F rising was 0.239 ns at tt, with a smallest ss entry of 0.271 ns). The entry itself is judged, and its rounding to the 1 ps of the view is only written, because an entry at the corner of the two-point control index rounds past that index's own largest entry.
+The Verilog view reads each delay from the tt table at 0.24 ns and 0.05 pF. The project's Verilog writer requires that entry to lie within the table of every corner. With the shorter indices as first drawn, starting at 0.04 ns and 0.006 pF, and with the delay point then at 0.12 ns and 0.013 pF, it refused the stage, because its ss tables started above the tt delays (A_F to Q_F rising was 0.239 ns at tt, with a smallest ss entry of 0.271 ns). The entry itself is judged, and its rounding to the 1 ps of the view is only written, because an entry at the corner of the two-point control index rounds past that index's own largest entry. With the storage capacitors the control index first ran from 0.12 ns, and the writer refused the stage again, because the ss tables of RACK and RST_N to the rising rails started above the tt delays (RACK to Q_F rising was 0.699 ns at tt, with a smallest ss entry of 0.748 ns). The control index therefore starts at 0.01 ns.
 
 Recovery and removal
 ~~~~~~~~~~~~~~~~~~~~
@@ -213,19 +213,19 @@ The side states are found from the functions of the cell. They are the stable st
 
 From each side state, the characteriser bisects the offset from the middle of RST_N's rise to the middle of RACK's fall over 0 ns to 1 ns in eight runs, to a bracket of 3.9 ps. A run counts as moved when any output that the early release changes passes the middle of its swing at any time, so an output that glitches and falls back also counts. All eight runs of a side state are made in one ngspice session by a loop of its control language, with a time step of at most 20 ps. Recovery is the upper end of the bracket plus a 10 ps guard, and removal is the guard less the lower end. Each table entry is the worst over the side states run, the greatest recovery and the greatest removal.
 
-The tables are indexed by the slew of RACK (``index_1``, ``related_pin_transition``) and the slew of RST_N (``index_2``, ``constrained_pin_transition``), over the control index of both pins. As for the delays, all 12 side states are first run at the middle entry of that index (0.24 ns for both pins) at the first corner. The side state that moves latest, which sets recovery, and the one that stands earliest, which sets removal, are kept and are run over the whole table at every corner. At tt on 2026-12-20 these were the true rail with A_T, B_F and LVALA high (moved between 347.7 ps and 351.6 ps) and the false rail with LVALB alone (stood up to 316.4 ps). The validity inputs moved the bracket of a code by up to 8 ps.
+The tables are indexed by the slew of RACK (``index_1``, ``related_pin_transition``) and the slew of RST_N (``index_2``, ``constrained_pin_transition``), over the control index of both pins. As for the delays, all 12 side states are first run at the middle entry of that index (0.24 ns for both pins) at the first corner. The side state that moves latest, which sets recovery, and the one that stands earliest, which sets removal, are kept and are run over the whole table at every corner. At tt in the ``make library`` run of 2026-12-20 these were the true rail with A_T, B_F and LVALA high (moved between 476.6 ps and 480.5 ps) and the true rail with A_F, B_T and LVALB high (stood up to 460.9 ps). The codes and validity inputs moved the bracket by up to 16 ps.
 
 =======  ==========  =========  ====================  ===================
 corner   RACK slew   RST_N      recovery_falling      removal_falling
                      slew
 =======  ==========  =========  ====================  ===================
-tt       0.12 ns     0.12 ns    275.6 ps              -224.4 ps
-tt       0.24 ns     0.24 ns    361.6 ps              -306.4 ps
-ss       0.12 ns     0.12 ns    400.6 ps              -333.8 ps
-ss       0.24 ns     0.24 ns    506.1 ps              -435.3 ps
+tt       0.01 ns     0.01 ns    314.7 ps              -271.3 ps
+tt       0.24 ns     0.24 ns    490.5 ps              -450.9 ps
+ss       0.01 ns     0.01 ns    510.0 ps              -450.9 ps
+ss       0.24 ns     0.24 ns    709.2 ps              -654.1 ps
 =======  ==========  =========  ====================  ===================
 
-These come from ``python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` on 2026-12-20. signoff's arcs check simulates the stage again at one grid point of each table, where it must work at the value and be disturbed 30 % short of it. The release decks took 68 s of CPU time of the stage's characterisation in a trial of the same day (29 s for the screen and 19 s to 20 s for each corner), so that the whole characterisation stays within its 15 CPU-minutes.
+These come from ``make library`` on 2026-12-20, on the stage with its storage capacitors, which slow the evaluation that the release must finish before RACK falls. signoff's arcs check simulates the stage again at one grid point of each table, where it must work at the value and be disturbed 30 % short of it. In the ``signoff run signoff/snugring.toml`` of 2026-12-20 it took the point of 10 ps slews on both pins, and all four items passed. At tt recovery worked at 330.6 ps and was disturbed at 220.3 ps, and removal worked at −255.3 ps and was disturbed at −352.6 ps. At ss recovery worked at 536.1 ps and was disturbed at 357 ps, and removal worked at −424.8 ps and was disturbed at −586.2 ps. The release decks took 68 s of CPU time in a trial on the stage before its storage capacitors (29 s for the screen and 19 s to 20 s for each corner).
 
 Table index
 -----------

@@ -56,9 +56,10 @@ DELAY_SHARE = 0.5
 SLEW_LOW = 0.3
 SLEW_HIGH = 0.7
 
-# time allowed for an output to settle after its input ramp ends
+# Time allowed for an output to settle after its input ramp ends. With 1 ns at the base, LACK of
+# ASVHB_OR2 at ss was still 1 % short of its rail after a 0.01 ns fall of RST_N into 0.05 pF.
 START_NS = 0.1
-SETTLE_BASE_NS = 1.0
+SETTLE_BASE_NS = 1.5
 SETTLE_NS_PER_PF = 40.0
 
 # The largest time step is a tenth of the faster of the input ramp and the
@@ -84,7 +85,7 @@ SETTLED_SHARE = 0.01
 # a slow-corner table reaches below the typical delay of the Verilog view.
 INDICES = {
     "data": ((0.01, 0.12, 0.24, 0.5), (0.001, 0.013, 0.025, 0.05)),
-    "control": ((0.12, 0.24), (0.001, 0.05)),
+    "control": ((0.01, 0.24), (0.001, 0.05)),
 }
 
 # A cell with more stable states than this gives its leakage by the levels of its outputs, and

@@ -196,49 +196,54 @@ UNITS = {
 }
 
 
-def width_um(device):
-    match = re.search(r"\bw=([0-9.]+)u\b", device.parameters)
-    if not match:
-        raise CurrentError(f"{device.name}: no width in um")
-    return float(match[1])
+def geometry(device):
+    """Width and length of a device in um; the storage capacitors are longer than the rest."""
+    found = []
+    for key in ("w", "l"):
+        match = re.search(rf"\b{key}=([0-9.]+)u\b", device.parameters)
+        if not match:
+            raise CurrentError(f"{device.name}: no {key} in um")
+        found.append(float(match[1]))
+    return tuple(found)
 
 
-def unit_name(case, width):
-    return f"{case}_w{round(width * 1000)}"
+def unit_name(case, size):
+    width, length = size
+    return f"{case}_w{round(width * 1000)}_l{round(length * 1000)}"
 
 
-def unit_deck(widths, point, pdk_root):
+def unit_deck(sizes, point, pdk_root):
     lines = ["* unit devices at rail biases", *header(point, pdk_root)]
     for case, (model, rails, _, _) in UNITS.items():
-        for width in widths:
-            name = unit_name(case, width)
+        for size in sizes:
+            name = unit_name(case, size)
             nodes = []
             for role, rail in zip("dgsb", rails.split()):
                 node = f"{name}_{role}"
                 lines.append(f"v{node} {node} 0 {VDD if rail == 'vdd' else 0:g}")
                 nodes.append(node)
-            lines.append(f"x{name} {' '.join(nodes)} {model} w={width:g}u l=0.13u ng=1")
+            lines.append(f"x{name} {' '.join(nodes)} {model} w={size[0]:g}u l={size[1]:g}u ng=1")
     lines += [".control", "set numdgt=12", "op"]
     for case, (_, _, role, _) in UNITS.items():
-        for width in widths:
-            name = unit_name(case, width)
+        for size in sizes:
+            name = unit_name(case, size)
             lines += [f"let {name} = -i(v{name}_{role})", f"print {name}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def unit_currents(widths, point, work, pdk_root):
+def unit_currents(sizes, point, work, pdk_root):
     """Current of a device of each case and width alone, positive when drawn from VDD: into the
     drain of an off NMOS, out of the drain of an off PMOS, into the gate of an on NMOS and out of
     the gate of an on PMOS."""
-    found = run(Path(work) / "units", unit_deck(widths, point, pdk_root), pdk_root, "units")
+    found = run(Path(work) / "units", unit_deck(sizes, point, pdk_root), pdk_root, "units")
     currents = {}
     for case, (_, _, _, sign) in UNITS.items():
-        for width in widths:
-            name = unit_name(case, width)
+        for size in sizes:
+            name = unit_name(case, size)
             if name not in found:
                 raise CurrentError(f"unit run printed no current of {name}")
-            currents[case, width] = sign * found[name]
+            currents[case, size] = sign * found[name]
     return currents
 
 
@@ -270,7 +275,7 @@ def hand_terms(devices, voltages, units):
         elif device.kind == "nmos" and gate in high and gate not in inputs and all(low_ends):
             case = "n_gate"
         if case:
-            terms.append((device, case, units[case, width_um(device)]))
+            terms.append((device, case, units[case, geometry(device)]))
     return terms
 
 
@@ -283,8 +288,8 @@ def check(netlist, point, code, work, pdk_root):
                if f"into_{device.name.lower()}_{role}" not in found]
     if missing:
         raise CurrentError(f"device run printed no current of {', '.join(sorted(set(missing)))}")
-    widths = sorted({width_um(device) for device in devices})
-    hand = hand_terms(devices, voltages, unit_currents(widths, point, work, pdk_root))
+    sizes = sorted({geometry(device) for device in devices})
+    hand = hand_terms(devices, voltages, unit_currents(sizes, point, work, pdk_root))
     return stage, contributions(devices, voltages, found), hand
 
 

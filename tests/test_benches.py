@@ -1,33 +1,20 @@
-import math
-import os
-import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+import benchrun
+from benchrun import figures, limit
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
 FAULTS = ROOT / "tests" / "faults"
 SCHEMATIC = ROOT / "cells" / "C2_X1" / "C2_X1.spice"
-CONFIG = ROOT / "signoff" / "snugring.toml"
-KIT = "ihp-sg13g2"
 STATES = ("a1b0_y0", "a0b1_y1", "a0b1_y0", "a1b0_y1")
 RAMPS = ("short_low", "short_high", "long_low", "long_high")
 CYCLES = ("cycles1", "cycles2", "cycles")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def limit(figure, side):
-    """The one min or max that every spec row of a bench figure gives."""
-    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == figure]
-    values = {row.get(side) for row in rows}
-    if not rows or len(values) != 1 or None in values:
-        raise ValueError(f"no single {side} for {figure} in {CONFIG.name}")
-    return values.pop()
 
 
 def patched(deck, patch, folder):
@@ -44,55 +31,9 @@ def patched(deck, patch, folder):
 
 def simulate(deck, cell, folder, overrides="", edits=()):
     """Log of a bench on one C2_X1 netlist at tt, 1.2 V and 25 C, with the lines that make it worthless."""
-    kit = Path(os.environ["PDK_ROOT"]) / KIT
-    if not cell.is_file():
-        raise FileNotFoundError(cell)
     path = deck if isinstance(deck, Path) else BENCHES / deck
-    text = path.read_text()
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise ValueError(f"{path.name} holds {text.count(old)} copies of {old!r}")
-        text = text.replace(old, new)
-    lines = text.splitlines()
-    if lines[-1].strip().lower() != ".end":
-        raise ValueError(f"{path.name} does not end in .end")
-    body = lines[1:-1]
-    shutil.copyfile(BENCHES / "handshake_env.sp", folder / "handshake_env.sp")
-
-    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset numdgt=10\n")
-    header = [
-        f"* {path.name} on {cell.name}",
-        f'.lib "{kit}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt',
-        ".temp 25",
-        ".param vdd=1.2",
-        f'.include "{cell}"',
-    ]
-    (folder / "run.sp").write_text("\n".join(header + body + [overrides, ".end"]) + "\n")
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines()
-                if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed!" in line
-                or "singular matrix" in line.lower() or "timestep too small" in line.lower()]
-    if done.returncode != 0:
-        problems.append(f"exit {done.returncode}")
-    return log, problems
-
-
-def figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    bad = [name for name, value in found.items() if not math.isfinite(value)]
-    if bad:
-        raise RuntimeError(f"no value for {', '.join(bad)}")
-    return found
+    return benchrun.simulate(path.read_text(), cell, folder, path.name, overrides=overrides, edits=edits,
+                             includes=("handshake_env.sp",), timeout=300)
 
 
 def run(deck, cell, folder, overrides="", edits=()):

@@ -973,7 +973,7 @@ def test_release_screen_runs_every_side_state_at_one_point():
     assert {(release.related_slew, release.slew) for release in deck.releases} == {(0.24, 0.24)}
     full = c.release_decks(stage, TT, Path("x"), {"RST_N": [0, 7]})[0]
     assert [(release.side_index, release.related_slew, release.slew) for release in full.releases] == [
-        (side, related, slew) for side in (0, 7) for related in (0.12, 0.24) for slew in (0.12, 0.24)]
+        (side, related, slew) for side in (0, 7) for related in (0.01, 0.24) for slew in (0.01, 0.24)]
 
 
 def test_release_deck_bisects_from_each_side_state():

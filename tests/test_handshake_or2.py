@@ -1,13 +1,10 @@
-import math
 import os
-import re
-import shutil
-import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
+import benchrun
+from benchrun import figures, limit
 from benches import handshake_or2 as bench
 from snugring import characterise
 from studies import asvhb_sizing as sizing
@@ -15,9 +12,6 @@ from studies import asvhb_sizing as sizing
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "handshake_or2"
 SCHEMATIC = ROOT / "cells" / "ASVHB_OR2" / "ASVHB_OR2.spice"
-CONFIG = ROOT / "signoff" / "snugring.toml"
-KIT = "ihp-sg13g2"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TYPICAL = ("tt", 1.2, 25)
 COLD = ("ss", 0.6, -40)
 
@@ -31,64 +25,11 @@ WEAKEST = bench.Bench([bench.Loop("a", "fast")], codes=((1, 0),))
 KICKED = bench.Bench([bench.Loop("a", "fast"), bench.Loop("b", "fast")], codes=((0, 0),))
 
 
-def limit(figure, side):
-    """The one min or max that every spec row of a bench figure gives."""
-    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == figure]
-    values = {row.get(side) for row in rows}
-    if not rows or len(values) != 1 or None in values:
-        raise ValueError(f"no single {side} for {figure} in {CONFIG.name}")
-    return values.pop()
-
-
 def simulate(text, cell, folder, overrides="", edits=(), point=TYPICAL):
     """Log of a bench deck on one ASVHB_OR2 netlist, with the lines that make it worthless."""
-    kit = Path(os.environ["PDK_ROOT"]) / KIT
-    if not cell.is_file():
-        raise FileNotFoundError(cell)
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise ValueError(f"the deck holds {text.count(old)} copies of {old!r}")
-        text = text.replace(old, new)
-    lines = text.splitlines()
-    if lines[-1].strip().lower() != ".end":
-        raise ValueError("the deck does not end in .end")
-    shutil.copyfile(ROOT / "benches" / "handshake_env.sp", folder / "handshake_env.sp")
-
-    process, vdd, temp = point
-    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset numdgt=10\n")
-    header = [
-        lines[0],
-        f'.lib "{kit}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_{process}',
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        f'.include "{cell}"',
-    ]
-    (folder / "run.sp").write_text("\n".join(header + lines[1:-1] + [overrides, ".end"]) + "\n")
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines()
-                if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed!" in line
-                or "singular matrix" in line.lower() or "timestep too small" in line.lower()]
-    if done.returncode != 0:
-        problems.append(f"exit {done.returncode}")
-    return log, problems
-
-
-def figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    bad = [name for name, value in found.items() if not math.isfinite(value)]
-    if bad:
-        raise RuntimeError(f"no value for {', '.join(bad)}")
-    return found
+    process, supply, temperature = point
+    return benchrun.simulate(text, cell, folder, "handshake_or2", process, temperature, supply, overrides,
+                             edits, includes=("handshake_env.sp",), timeout=300)
 
 
 def run(deck, cell, folder, overrides="", edits=(), point=TYPICAL):

@@ -1,88 +1,28 @@
-import math
 import os
-import re
-import shutil
-import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
+import benchrun
+from benchrun import figures, limit
 from studies import reset_current
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "reset_or2"
 SCHEMATIC = ROOT / "cells" / "ASVHB_OR2" / "ASVHB_OR2.spice"
-CONFIG = ROOT / "signoff" / "snugring.toml"
-KIT = "ihp-sg13g2"
 TYPICAL = ("tt", 25, 1.2)
 COLD = ("ss", -40, 0.6)
 SINGLE = ("a0b0", "a0b1", "a1b0", "a1b1", "nullt", "nullf")
 CHAIN = ("up1", "up2", "down1", "down2")
 POWERUP = ("short_t", "short_f", "short_late", "long_t", "long_f", "long_late")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def limit(figure, side):
-    """The one min or max that every spec row of a bench figure gives."""
-    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == figure]
-    values = {row.get(side) for row in rows}
-    if not rows or len(values) != 1 or None in values:
-        raise ValueError(f"no single {side} for {figure} in {CONFIG.name}")
-    return values.pop()
 
 
 def simulate(deck, cell, folder, point=TYPICAL, overrides="", edits=()):
     """Log of a bench on one ASVHB_OR2 netlist at one point, with the lines that make it worthless."""
-    kit = Path(os.environ["PDK_ROOT"]) / KIT
-    if not cell.is_file():
-        raise FileNotFoundError(cell)
-    text = (BENCHES / deck).read_text()
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise ValueError(f"{deck} holds {text.count(old)} copies of {old!r}")
-        text = text.replace(old, new)
-    lines = text.splitlines()
-    if lines[-1].strip().lower() != ".end":
-        raise ValueError(f"{deck} does not end in .end")
-    shutil.copyfile(BENCHES / "token_env.sp", folder / "token_env.sp")
-
-    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset numdgt=10\n")
-    process, temp, vdd = point
-    header = [
-        f"* {deck} on {cell.name}",
-        f'.lib "{kit}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_{process}',
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        f'.include "{cell}"',
-    ]
-    (folder / "run.sp").write_text("\n".join(header + lines[1:-1] + [overrides, ".end"]) + "\n")
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines()
-                if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed!" in line
-                or "singular matrix" in line.lower() or "timestep too small" in line.lower()]
-    if done.returncode != 0:
-        problems.append(f"exit {done.returncode}")
-    return log, problems
-
-
-def figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    bad = [name for name, value in found.items() if not math.isfinite(value)]
-    if bad:
-        raise RuntimeError(f"no value for {', '.join(bad)}")
-    return found
+    process, temperature, supply = point
+    return benchrun.simulate((BENCHES / deck).read_text(), cell, folder, deck, process, temperature, supply,
+                             overrides, edits, includes=("token_env.sp",))
 
 
 def run(deck, cell, folder, point=TYPICAL, overrides="", edits=()):
@@ -164,9 +104,10 @@ def crossed(request, tmp_path_factory):
 def test_current_is_the_worst_stage(crossed):
     _, case, found = crossed
     worst, second = case["current"]
-    assert 1 < found["reset_current_ua"] == found[f"reset_current_{worst}_ua"] < 1.001
+    # each load adds 1 uA or 0.5 uA to the few nA of the stage itself
+    assert 1 < found["reset_current_ua"] == found[f"reset_current_{worst}_ua"] < 1.005
     assert found["hold_current_ua"] == found[f"hold_current_{worst}_ua"] > 1
-    assert 0.5 < found[f"reset_current_{second}_ua"] < 0.501
+    assert 0.5 < found[f"reset_current_{second}_ua"] < 0.505
     assert sorted(found[f"reset_current_{stage}_ua"] for stage in SINGLE)[-2] == found[f"reset_current_{second}_ua"]
 
 
@@ -330,12 +271,14 @@ def test_devices_alone_add_up_to_the_stage(currents):
     assert sum(current for _, _, current in hand) == pytest.approx(stage, rel=0.2)
 
 
-def test_gate_current_of_the_on_devices_is_a_quarter_at_typical(currents):
+def test_gate_current_of_the_storage_capacitors_leads_at_typical(currents):
     stage, rows, _ = currents
     parts = reset_current.states(rows)
     assert sum(parts.values()) == pytest.approx(stage, rel=1e-4)
-    assert 0.2 < parts["on pmos"] / stage < 0.35
-    assert 0.1 < parts["on nmos"] / stage < 0.25
+    assert 0.6 < parts["on nmos"] / stage < 0.9
+    assert 0.03 < parts["on pmos"] / stage < 0.15
+    capacitors = sum(drawn for device, _, drawn, _ in rows if device.name in ("XNT13", "XNF10"))
+    assert 0.6 < capacitors / stage < 0.85
 
 
 def test_unreadable_device_line_fails(tmp_path):

@@ -21,36 +21,36 @@ module ASVHB_OR2 (A_T, A_F, B_T, B_F, LVALA, LVALB, RACK, RST_N, Q_T, Q_F, LACK,
   or (RVALQ, Q_T, Q_F);
 
   specify
-    (A_F => LACK) = 0.846;
-    (A_F => Q_F) = 0.491;
-    (A_F => Q_T) = 0.499;
-    (A_F => RVALQ) = 0.805;
-    (A_T => LACK) = 0.854;
-    (A_T => Q_T) = 0.508;
-    (A_T => RVALQ) = 0.813;
-    (B_F => LACK) = 0.879;
-    (B_F => Q_F) = 0.503;
-    (B_F => Q_T) = 0.533;
-    (B_F => RVALQ) = 0.838;
-    (B_T => LACK) = 0.869;
-    (B_T => Q_T) = 0.522;
-    (B_T => RVALQ) = 0.828;
-    (LVALA => LACK) = 0.939;
-    (LVALA => Q_F) = 0.451;
-    (LVALA => Q_T) = 0.484;
-    (LVALA => RVALQ) = 0.774;
-    (LVALB => LACK) = 0.956;
-    (LVALB => Q_F) = 0.467;
-    (LVALB => Q_T) = 0.501;
-    (LVALB => RVALQ) = 0.791;
-    (RACK => LACK) = (0.953, 0.892);
-    (RACK => Q_F) = (0.499, 0.466);
-    (RACK => Q_T) = (0.545, 0.499);
-    (RACK => RVALQ) = (0.850, 0.788);
-    (RST_N => LACK) = (1.047, 0.856);
-    (RST_N => Q_F) = (0.470, 0.556);
-    (RST_N => Q_T) = (0.509, 0.591);
-    (RST_N => RVALQ) = (0.814, 0.882);
+    (A_F => LACK) = 1.037;
+    (A_F => Q_F) = 0.688;
+    (A_F => Q_T) = 0.671;
+    (A_F => RVALQ) = 0.990;
+    (A_T => LACK) = 1.027;
+    (A_T => Q_T) = 0.679;
+    (A_T => RVALQ) = 0.985;
+    (B_F => LACK) = 1.056;
+    (B_F => Q_F) = 0.703;
+    (B_F => Q_T) = 0.707;
+    (B_F => RVALQ) = 1.014;
+    (B_T => LACK) = 1.044;
+    (B_T => Q_T) = 0.696;
+    (B_T => RVALQ) = 1.002;
+    (LVALA => LACK) = 1.097;
+    (LVALA => Q_F) = 0.612;
+    (LVALA => Q_T) = 0.626;
+    (LVALA => RVALQ) = 0.930;
+    (LVALB => LACK) = 1.115;
+    (LVALB => Q_F) = 0.629;
+    (LVALB => Q_T) = 0.643;
+    (LVALB => RVALQ) = 0.948;
+    (RACK => LACK) = (1.111, 1.068);
+    (RACK => Q_F) = (0.699, 0.628);
+    (RACK => Q_T) = (0.720, 0.641);
+    (RACK => RVALQ) = (1.026, 0.944);
+    (RST_N => LACK) = (1.211, 1.031);
+    (RST_N => Q_F) = (0.669, 0.722);
+    (RST_N => Q_T) = (0.683, 0.738);
+    (RST_N => RVALQ) = (0.989, 1.044);
   endspecify
 endmodule
 

@@ -12,7 +12,7 @@ The library is built from source. Each cell's schematic is written in SPICE, Mag
 | TIE | HI = 1, LO = 0 | 6 |
 | TAP | well and substrate ties | 1 |
 | C2_X1 | two-input C-element with static keeper | 10 |
-| ASVHB_OR2 | dual-rail OR stage with validity, acknowledge and reset | 47 |
+| ASVHB_OR2 | dual-rail OR stage with validity, acknowledge, reset and storage capacitors | 53 |
 
 ASVHB_MUX2, the other dual-rail stages and the other C-elements are not built yet. Every cell and study of the first two releases that is still missing has a row on signoff/pending.
 
@@ -57,6 +57,6 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | tests/ | unit tests of the project's own code, fixtures and planted faults |
 | benches/ | ngspice benches of the state-holding cells |
 | blocks/ | structural netlists and floorplans of the routed test blocks |
-| studies/ | study scripts (kit comparison, inverter edges and energy, sketches of the second review) whose figures the documents quote |
+| studies/ | study scripts (kit comparison, inverter edges and energy, sketches of the second review, sizing of ASVHB_OR2, its storage spacing and reset current) whose figures the documents quote |
 
 Generated layouts, extractions and logs go to build/, which is not committed.
