@@ -630,36 +630,36 @@ The transient current at the end of the hold lies above the operating point, bec
 Results
 ~~~~~~~
 
-The figures below come from ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner tt --at temp=25 -j 2`` and ``signoff sim signoff/snugring.toml reset_or2 powerup_or2 --corner ss -j 2`` on 2026-12-20, on the netlist that signoff extracted from the layout of ASVHB_OR2 as drawn at commit 66686f7. Every row of both benches was met at every point. Both commands, run again with ``-j 1`` after the last change to the benches, gave the same figures to every printed digit. Each single stage rose exactly once before the reset and once after the release, no stage had both rails high, and each chain delivered its two tokens with no error.
+The figures below come from ``signoff run signoff/snugring.toml`` on 2026-12-20, on the netlist that signoff extracted from the layout of ASVHB_OR2 with its storage capacitors. Every row of both benches was met at every point. Before the capacitors, ``signoff sim signoff/snugring.toml reset_or2 powerup_or2`` at both corners had also met every row, and run again with ``-j 1`` it gave the same figures to every printed digit. Each single stage rose exactly once before the reset and once after the release, no stage had both rails high, and each chain delivered its two tokens with no error.
 
 ==============  =========  =========  ===========  ===========
 point           current    current    rails in     LACK in
                 operating  end of     reset        reset
                 point      hold
 ==============  =========  =========  ===========  ===========
-tt 25 C 1.2 V   376.1 pA   537.2 pA   0.0082 %     99.993 %
-tt 25 C 0.6 V   121.3 pA   328.8 pA   0.0029 %     99.994 %
-ss 125 C 1.2 V  1951 pA    2274 pA    0.0048 %     99.990 %
-ss 125 C 0.6 V  1173 pA    1479 pA    0.0026 %     99.999 %
-ss −40 C 1.2 V  41.10 pA   165.3 pA   0.0100 %     99.994 %
-ss −40 C 0.6 V  2.301 pA   119.2 pA   0.00042 %    100.000 %
+tt 25 C 1.2 V   1308 pA    1471 pA    0.0085 %     99.992 %
+tt 25 C 0.6 V   145.7 pA   351.7 pA   0.00088 %    100.000 %
+ss 125 C 1.2 V  2411 pA    2735 pA    0.0037 %     99.994 %
+ss 125 C 0.6 V  1183 pA    1489 pA    0.0035 %     99.997 %
+ss −40 C 1.2 V  186.5 pA   310.5 pA   0.0068 %     99.992 %
+ss −40 C 0.6 V  5.952 pA   115.0 pA   0.0022 %     100.000 %
 ==============  =========  =========  ===========  ===========
 
-The currents at 0.6 V are printed but not judged. At 1.2 V the stages with null inputs draw the most at the operating point at 25 C and −40 C, and the stage with A=0 and B=0 at 125 C.
+The currents at 0.6 V are printed but not judged. At 1.2 V the storage capacitors, whose gates reset holds high, carry most of the current at 25 C and −40 C (see the hand check below). Before the capacitors the same bench gave 376.1 pA, 1951 pA and 41.10 pA at the operating point at 1.2 V at tt 25 C, ss 125 C and ss −40 C.
 
 ==============  ===========  ===========  ==========
 point           reset        release      LACK kick
                 delay        delay
 ==============  ===========  ===========  ==========
-tt 25 C 1.2 V   0.403 ns     0.369 ns     4.6 %
-tt 25 C 0.6 V   4.26 ns      5.07 ns      11.7 %
-ss 125 C 1.2 V  0.513 ns     0.472 ns     5.2 %
-ss 125 C 0.6 V  4.99 ns      5.83 ns      11.7 %
-ss −40 C 1.2 V  0.486 ns     0.440 ns     7.0 %
-ss −40 C 0.6 V  19.97 ns     22.12 ns     14.7 %
+tt 25 C 1.2 V   0.529 ns     0.532 ns     4.2 %
+tt 25 C 0.6 V   5.63 ns      7.25 ns      10.6 %
+ss 125 C 1.2 V  0.668 ns     0.673 ns     5.0 %
+ss 125 C 0.6 V  6.59 ns      8.30 ns      11.1 %
+ss −40 C 1.2 V  0.637 ns     0.628 ns     5.5 %
+ss −40 C 0.6 V  26.73 ns     30.44 ns     13.8 %
 ==============  ===========  ===========  ==========
 
-The decks that signoff wrote were run again under ``/usr/bin/time`` on the same day, two at a time, while other jobs shared the machine. A reset run took 18.1 to 22.7 s of CPU time and a power-up run 12.8 to 15.4 s, so the twelve runs of both benches take about 210 CPU-seconds.
+Before the capacitors, the decks that signoff wrote were run again under ``/usr/bin/time`` on the same day, two at a time, while other jobs shared the machine. A reset run took 18.1 to 22.7 s of CPU time and a power-up run 12.8 to 15.4 s, so the twelve runs of both benches took about 210 CPU-seconds. They were not timed again with the capacitors.
 
 Hand check of the reset current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -752,12 +752,12 @@ The runs are those of the reset bench above. Every row was met at every point. E
 point           rails after      LACK after       cycle
                 reset            reset
 ==============  ===============  ===============  ========
-tt 25 C 1.2 V   0.000023 %       100.000 %        24.0 ns
-tt 25 C 0.6 V   0.00017 %        100.000 %        32.8 ns
-ss 125 C 1.2 V  0.000076 %       100.000 %        24.2 ns
-ss 125 C 0.6 V  0.00049 %        100.000 %        34.1 ns
-ss −40 C 1.2 V  0.0000092 %      100.000 %        24.1 ns
-ss −40 C 0.6 V  0.0021 %         100.000 %        65.6 ns
+tt 25 C 1.2 V   0.000023 %       100.000 %        24.3 ns
+tt 25 C 0.6 V   0.00017 %        100.000 %        36.2 ns
+ss 125 C 1.2 V  0.000076 %       100.000 %        24.5 ns
+ss 125 C 0.6 V  0.00050 %        100.000 %        37.8 ns
+ss −40 C 1.2 V  0.0000095 %      100.000 %        24.5 ns
+ss −40 C 0.6 V  0.019 %          100.000 %        78.5 ns
 ==============  ===============  ===============  ========
 
 The cycle includes the 20 ns for which the late sources wait after the release.

@@ -102,7 +102,7 @@ R1 and R3 concern the ASVHB stage, so each was run on a sketch of the true rail 
      - A stage that is reset while its source holds a valid code and its consumer, also in reset, holds RACK high keeps its evaluate network on, which fights the reset pull-up of S.
      - ``run.py reset_valid``, with A_T = B_T = 1 and both validity inputs and RACK high. With the plan's reset the sketch drew 46, 66 and 67 uA while reset was held, for a reset PMOS of 0.15, 0.5 and 1.0 um, and S_T settled at 0.27, 0.87 and 1.06 V. With the 0.15 um PMOS, Q_T stayed at 1.2 V and LACK at 0 V through the reset. With the wider ones both rails went null, so a bench that reads only levels would pass the fight. With the reset NMOS as a common foot of 1.0 um, the sketch drew 0.2 nA at each width, with S_T at 1.2 V, Q_T at 0 V and LACK at 1.2 V, and it evaluated the held code once reset was released. ``run.py foot_delay`` gives the cost of the foot. The delay from B_T to Q_T grows from 165 ps to 208, 186 and 174 ps with a foot of 0.5, 1.0 and 2.0 um.
      - The RST_N NMOS of each rail is a common foot under the evaluate network and hold 1. Reset stays at four transistors per stage.
-     - The reset bench of ASVHB_OR2 (*Benches of the state-holding cells*, section Reset bench of ASVHB_OR2) holds each valid code with both validity inputs and RACK high through reset. In the ``signoff sim`` runs of 2026-12-20, at the six points, both rails stayed null and LACK high in reset, the supply current of a stage in reset was at most 1951 pA at 1.2 V against the limit of 1 uA, and every stage evaluated its held code exactly once after the release. The figures come from the stage before its storage capacitors were added.
+     - The reset bench of ASVHB_OR2 (*Benches of the state-holding cells*, section Reset bench of ASVHB_OR2) holds each valid code with both validity inputs and RACK high through reset. In the ``signoff run signoff/snugring.toml`` of 2026-12-20, at the six points, both rails stayed null and LACK high in reset, the supply current of a stage in reset was at most 2411 pA at 1.2 V against the limit of 1 uA, and every stage evaluated its held code exactly once after the release.
    * - R2
      - Every ASVHB stage resets to null, so a loop that keeps state as a token (an XOR2 whose B returns from its output through further stages) starts empty and waits for ever.
      - Not simulated. No planned stage leaves reset with a valid code, and the input-complete MUX2 cannot inject a token, because it also waits for its unselected input, which is the empty loop. The planned blocks are feed-forward, so none of them would show it.
