@@ -52,7 +52,7 @@ The nodes are found as nets of the shared extraction of the tie contact rule, so
 
 The distance is measured between the outlines of the two nodes' Activ, edge to edge and corner to corner, and is rounded down to whole database units (1 nm). A diagonal spacing just below 1.0 um is therefore printed as 0.999 and not as 1.0. Activ that touches or overlaps gives 0. When a cell has more than one pair, each pair's distance is written to standard error. The row ``storage_spacing_ASVHB_OR2`` bounds the figure of ASVHB_OR2, which is 12.565 um in the drawn cell, because the NOR gates, both output inverters, both storage capacitors and both tie columns lie between S_T and S_F.
 
-The storage-pair fault is planted by ``tests/faults/storage_pair_close.patch``, which changes only the layout recipe of ASVHB_OR2. signoff extracts a cell, and requires its layout to match its schematic, before it runs any bench of the cell, the rules bench included. In the drawn ASVHB_OR2 the metal of S_T covers the only free Activ next to the Activ of S_T, and the metal of S_F does the same beside S_F, so a patch that only moves Activ breaks the match. Two such patches were tried on 2026-12-20 in a copy of the project and brought the two nodes 0.9 um apart, but signoff could not extract the first (ports Q_F, LACK and RVALQ had lost their labels) and found that the second did not match the schematic (the cut routes of A_F, B_F, LVALA and LVALB). The fault therefore draws a second floorplan of the stage. The false half is placed at the left edge and the true half after it, so that the S_F drain of XNF1 faces the S_T drain of XNT1 and XNT4 across one Activ space. The shared inputs are rerouted between the two islands, Q_F runs over the top of the cell to the NORs, and RST_N runs over the VSS rail. The patched cell is 54 sites wide. In a copy of the project with the patch applied, on 2026-12-20, ``signoff extract signoff/snugring.toml ASVHB_OR2`` matched the layout with its schematic, and ``python3 -m snugring.rules ASVHB_OR2`` printed ``ASVHB_OR2_storage_spacing_um = 0.68``. The gates of XNF1 and XNT1 lie 1.02 um apart, the Activ of XNF1 ends 0.405 um past its gate and the S_T drain begins 0.065 um past the gate of XNT1, which gives the same 0.68 um. ``python3 -m studies.storage_spacing ASVHB_OR2`` printed 0.680 um on the same layout. The kit's DRC deck (``run_drc.py`` of the kit, density checks left out) found no violation on it. The tie column of the false half stands at the left edge in this floorplan, so the rules bench also reports ``ASVHB_OR2_tie_unreached = 2`` (the inner ring segments from x = 6.8 um to 12.4 um).
+The storage-pair fault is planted by ``tests/faults/storage_pair_close.patch``, which changes only the layout recipe of ASVHB_OR2. signoff extracts a cell, and requires its layout to match its schematic, before it runs any bench of the cell, the rules bench included. In the drawn ASVHB_OR2 the metal of S_T covers the only free Activ next to the Activ of S_T, and the metal of S_F does the same beside S_F, so a patch that only moves Activ breaks the match. Two such patches were tried on 2026-12-20 in a copy of the project and brought the two nodes 0.9 um apart, but signoff could not extract the first (ports Q_F, LACK and RVALQ had lost their labels) and found that the second did not match the schematic (the cut routes of A_F, B_F, LVALA and LVALB). The fault therefore draws a second floorplan of the stage. The false half is placed at the left edge and the true half after it, so that the S_F drain of XNF1 faces the S_T drain of XNT1 and XNT4 across one Activ space. The shared inputs are rerouted between the two islands, Q_F runs over the top of the cell to the NORs, and RST_N runs over the VSS rail. The patched cell is 54 sites wide. In a copy of the project with the patch applied, on 2026-12-20, ``signoff extract signoff/snugring.toml ASVHB_OR2`` matched the layout with its schematic, and ``python3 -m snugring.rules ASVHB_OR2`` printed ``ASVHB_OR2_storage_spacing_um = 0.68``. The gates of XNF1 and XNT1 lie 1.02 um apart, the Activ of XNF1 ends 0.405 um past its gate and the S_T drain begins 0.065 um past the gate of XNT1, which gives the same 0.68 um. ``python3 -m studies.storage_spacing ASVHB_OR2`` printed 0.680 um on the same layout. The kit's DRC deck (``run_drc.py`` of the kit, density checks left out) found no violation on it. In ``signoff run signoff/snugring.toml --only faults`` on 2026-12-20 the row ``storage_spacing_ASVHB_OR2`` failed on the patched copy with 0.68 um, and the faults check passed. The tie column of the false half stands at the left edge in this floorplan, so the rules bench also reports ``ASVHB_OR2_tie_unreached = 2`` (the inner ring segments from x = 6.8 um to 12.4 um).
 
 A cell with no ``pairs`` (INV_X1, TIE, TAP and C2_X1) prints no spacing figure, and the bench reports on standard error that the cell has no storage pairs. An empty list is read the same way.
 
