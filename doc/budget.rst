@@ -121,3 +121,30 @@ whole run         1194.1 s        2048 s
 ================  ==============  ==============
 
 The whole run used 34.1 CPU-minutes and 19.9 minutes of wall time. Every step took less CPU time than in the run of commit 25d4f58 above, although the characterisation does more, so this machine is faster than the one of that run and the two tables are not to be compared step by step.
+
+Storage capacitors and the benches of ASVHB_OR2
+-----------------------------------------------
+
+Both runs were made on 2026-12-20 from clean clones of commit d98e09d, with ``bash .ci/run`` under an empty HOME, at the same time, one under ``taskset -c 0,1`` and one under ``taskset -c 2-7``. ASVHB_OR2 now carries its storage capacitors and is 53 sites wide, the chain block has rows of 55 sites, and the signoff run judges the handshake, reset and power-up benches of the stage at six points and its recovery and removal. Both runs ended in SIGNOFF OPEN with only the 'tool:' row of the RST_N arcs open, and 855 unit tests passed with two listed misses.
+
+================  ==============  ==============  ==============  ==============
+step              wall, 6 cores   CPU, 6 cores    wall, 2 cores   CPU, 2 cores
+================  ==============  ==============  ==============  ==============
+Python packages   1.1 s                           1.0 s
+unit              239.7 s         246.9 s         242.5 s         248.6 s
+devices           2.8 s           2.7 s           3.7 s           3.6 s
+gds               1.5 s           1.5 s           1.5 s           1.5 s
+lef               0.5 s           0.5 s           0.4 s           0.4 s
+extract           1.4 s           3.3 s           1.6 s           2.4 s
+characterise      242.7 s         1086.8 s        521.5 s         1007.8 s
+verilog           0.5 s           0.5 s           0.4 s           0.4 s
+block             4.3 s           4.3 s           3.6 s           3.6 s
+sidestates        480.1 s         480.6 s         503.1 s         503.6 s
+signoff           230.7 s         958.5 s         621.7 s         1143.3 s
+whole run         1204.4 s        2786 s          1900.0 s        2915 s
+================  ==============  ==============  ==============  ==============
+
+The whole run used 48.6 CPU-minutes and 31.7 minutes of wall time on two cores, of the 120 CPU-minutes and 60 minutes allowed. The unit step grew by the tests of the three new benches, which run short decks in ngspice, and the signoff step by the three benches at six points. ``make sidestates`` grew from 187 s to 504 s, because the RST_N edge is now run at the 0.01 ns slew of the control index, where the characteriser's time step is a tenth of the 0.025 ns ramp. The commit that followed, fd311d6, adds the planted storage-pair fault, which takes signoff's faults check one more rebuild of the stage. It was run through ``.ci/run`` on six cores only.
+
+The characterisation of ASVHB_OR2 alone at both corners, ``taskset -c 2,3 python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` on the same day, took 412 s of wall time and 786.8 s of CPU time (13.1 CPU-minutes), within its cap of 15 CPU-minutes, while the other cores of the machine ran the sizing study, the unit tests and ``make sidestates``.
+
