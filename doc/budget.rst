@@ -144,7 +144,7 @@ signoff           230.7 s         958.5 s         621.7 s         1143.3 s
 whole run         1204.4 s        2786 s          1900.0 s        2915 s
 ================  ==============  ==============  ==============  ==============
 
-The whole run used 48.6 CPU-minutes and 31.7 minutes of wall time on two cores, of the 120 CPU-minutes and 60 minutes allowed. The unit step grew by the tests of the three new benches, which run short decks in ngspice, and the signoff step by the three benches at six points. ``make sidestates`` grew from 187 s to 504 s, because the RST_N edge is now run at the 0.01 ns slew of the control index, where the characteriser's time step is a tenth of the 0.025 ns ramp. The commit that followed, fd311d6, adds the planted storage-pair fault, which takes signoff's faults check one more rebuild of the stage. It was run through ``.ci/run`` on six cores only.
+The whole run used 48.6 CPU-minutes and 31.7 minutes of wall time on two cores, of the 120 CPU-minutes and 60 minutes allowed. The unit step grew by the tests of the three new benches, which run short decks in ngspice, and the signoff step by the three benches at six points. ``make sidestates`` grew from 187 s to 504 s, because the RST_N edge is now run at the 0.01 ns slew of the control index, where the characteriser's time step is a tenth of the 0.025 ns ramp. The commit that followed, fd311d6, adds the planted storage-pair fault, which takes signoff's faults check one more rebuild of the stage. It was run through ``.ci/run`` on six cores only, from a clean clone under an empty HOME on the same day, where ``make test`` took 1500.4 s of wall time and signoff's faults check passed 7 of 7 faults, with the same SIGNOFF OPEN line.
 
 The characterisation of ASVHB_OR2 alone at both corners, ``taskset -c 2,3 python3 -m snugring.characterise --cells ASVHB_OR2 --corners tt ss -j 2`` on the same day, took 412 s of wall time and 786.8 s of CPU time (13.1 CPU-minutes), within its cap of 15 CPU-minutes, while the other cores of the machine ran the sizing study, the unit tests and ``make sidestates``.
 
