@@ -89,12 +89,13 @@ def hold_states(cell):
 
 # keeper paths from the schematic
 
-def read_devices(path, name=CELL):
-    """(device, drain, gate, source, model) of every transistor of a flat subcircuit."""
+def device_words(path, name, error, capacitors=False):
+    """The words of every lv MOS line of a flat subcircuit. Any other line inside it fails, except
+    the capacitors of an extracted netlist where capacitors is set."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no netlist at {path}")
-    devices = []
+    found = []
     inside = False
     for raw in path.read_text().splitlines():
         words = raw.split()
@@ -106,13 +107,20 @@ def read_devices(path, name=CELL):
         if words[0].lower() == ".ends":
             inside = False
             continue
+        if inside and capacitors and words[0][0] in "Cc":
+            continue
         if inside:
             if not words[0][0] in "Xx" or len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                raise SizingError(f"{path.name}: unreadable device line {raw.strip()!r}")
-            devices.append((words[0], words[1], words[2], words[3], words[5]))
-    if not devices:
-        raise SizingError(f"{path.name}: no subcircuit {name} with devices")
-    return devices
+                raise error(f"{path.name}: unreadable device line {raw.strip()!r}")
+            found.append(words)
+    if not found:
+        raise error(f"{path.name}: no subcircuit {name} with devices")
+    return found
+
+
+def read_devices(path, name=CELL):
+    """(device, drain, gate, source, model) of every transistor of a flat subcircuit."""
+    return [(words[0], words[1], words[2], words[3], words[5]) for words in device_words(path, name, SizingError)]
 
 
 def keeper_path(devices, state):

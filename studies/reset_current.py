@@ -47,36 +47,14 @@ class Device:
 
 
 def read_devices(path):
-    """Every transistor of the stage, with its drain, gate, source and bulk nets and its parameters."""
+    """Every transistor of the stage, with its drain, gate, source and bulk nets and its parameters.
+    The capacitors of an extracted netlist carry no current at the operating point."""
     path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no netlist at {path}")
     ports = characterise.subckt_ports(path, CELL)
     if [port.upper() for port in ports] != list(PORTS):
         raise CurrentError(f"{path.name}: ports of {CELL} are not in the order of the schematic")
-    devices = []
-    inside = False
-    for raw in path.read_text().splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == CELL
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        # extracted capacitors carry no current at the operating point
-        if inside and words[0][0] in "Cc":
-            continue
-        if inside:
-            if words[0][0] not in "Xx" or len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                raise CurrentError(f"{path.name}: unreadable device line {raw.strip()!r}")
-            terminals = tuple(word.lower() for word in words[1:5])
-            devices.append(Device(words[0], terminals, words[5], " ".join(words[6:])))
-    if not devices:
-        raise CurrentError(f"{path.name}: no subcircuit {CELL} with devices")
-    return devices
+    return [Device(words[0], tuple(word.lower() for word in words[1:5]), words[5], " ".join(words[6:]))
+            for words in sizing.device_words(path, CELL, CurrentError, capacitors=True)]
 
 
 def header(point, pdk_root):
