@@ -789,3 +789,78 @@ What was not run
 ~~~~~~~~~~~~~~~~
 
 The benches were not run at the ff corner or over mismatch. The pick and limit cases and the broken copies were run on the schematic at tt, 25 C and 1.2 V only, except the missing reset PMOS at ss, −40 C and 0.6 V. No planted fault of the layout exercises these rows, and the hold-0 fault of the handshake bench is not part of this work. The skew between the releases of a chain was run at 100 ns only, so releases that race the first evaluation are left to the recovery and removal tables of the Liberty. The hand check was run at 1.2 V only, where the limit applies. The LACK kick has no limit, and its peak was not compared with a run at a finer time step at every point.
+
+Power-up bench of ASVHB_OR2 fed by TIE
+--------------------------------------
+
+``benches/powerup_tie_or2.sp`` ramps the supply from 0 V to ``vdd`` in 10 ns, with no initial condition, while one TIE drives the loads below. RST_N of both stages rises ``hold`` after the end of the ramp, 150 us in the deck, which is the hold that *Cells*, section Reset, requires. The run ends 5 us after the release.
+
+=======================  =====================================
+load                     connection
+=======================  =====================================
+two C2_X1                A = HI and B = LO, A = LO and B = HI
+ASVHB_OR2 ``b0``         B tied to 0 (B_T = LO, B_F = HI)
+ASVHB_OR2 ``b1``         B tied to 1 (B_T = HI, B_F = LO)
+=======================  =====================================
+
+LVALB of both stages is on LO, so that the constant input never blocks the pre-charge. A is 0 on both stages, with A_F and LVALA rising to the supply once it passes half its level and A_T at VSS. RACK is at VDD and every output carries 5 fF. After the release, ``b0`` must raise Q_F alone and ``b1`` Q_T alone. The run uses Gear integration with a time step of at most 50 ns. With at most 100 ns, 3 of 200 mismatch samples at ss, −40 C and 0.6 V stopped with a time step too small on HI a few hundred nanoseconds after the ramp.
+
+=======================  ====  ===================================================================  ==========
+figure                   unit  definition                                                           limit
+=======================  ====  ===================================================================  ==========
+tie_at_release_pct       %     the greater of the distance of HI from VDD and of LO from VSS at     at most 10
+                               the release, in percent of VDD
+evaluation_errors              over both stages, rises of the right rail after the release other    at most 0
+                               than one, the wrong rail high at any time after it, and either
+                               rail at the wrong level at the end of the run
+=======================  ====  ===================================================================  ==========
+
+The bench also prints the errors of each stage, ``wrong_rail_b0`` and ``wrong_rail_b1`` (1 where that stage's wrong rail was high after the release), and ``tie_settle_us``, the last time between the end of the ramp and the release at which HI was below 90 % or LO above 10 % of VDD. It has no row and is printed only when HI and LO met the limit at the release. The window ends at the release because the evaluating stages kick both outputs there. In a copy of the run at ss, −40 C and 0.6 V below with one measure added, HI fell to 92.8 % of VDD just after the release. A failed measure withholds every figure, as in the other power-up benches.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/snugring.toml powerup_tie_or2`` was run on 2026-12-20 on the extracted netlists of the library, at the six points and with the deck's hold of 150 us. Both rows were met at every point and both stages raised the right rail alone.
+
+==============  ===================  ================
+point           tie_at_release_pct   tie_settle_us
+==============  ===================  ================
+tt 25 C 1.2 V   0.000011 %           0
+tt 25 C 0.6 V   0.000012 %           0.13
+ss 125 C 1.2 V  0.0000070 %          0.00007
+ss 125 C 0.6 V  0.0000082 %          0.060
+ss −40 C 1.2 V  0.0000018 %          0.0030
+ss −40 C 0.6 V  0.00031 %            27.5
+==============  ===================  ================
+
+Only ss, −40 C and 0.6 V needs a long hold. Run there with ``--at hold=20n``, so that RST_N rose 20 ns after the ramp, HI stood at 73.3 % and LO at 79.2 % of VDD at the release and ``tie_at_release_pct`` was 79.2 %. Both stages raised the wrong rail and later the right one as well, and ended the run with both rails high (``evaluation_errors`` 2 on each stage, ``wrong_rail`` 1 on each). A copy of that run extended to 60 us after the release put the wrong rail 1.22 and 1.27 us after the release and the right rail 3.78 and 3.69 us after it, for ``b0`` and ``b1``, and both rails stayed high to the end. Run with ``--at ramp=100u``, a ramp of 100 us, ``tie_settle_us`` was 18.0 and both rows were met.
+
+The hold was set from the kit's mismatch models at the same point. ``signoff sim signoff/snugring.toml powerup_tie_or2 --corner ss --at temp=-40 --at vdd=0.6 --at hold=200u --samples 200`` gave ``tie_settle_us`` from 12.0 to 62.4 us, with a median of 28.3 us, and no evaluation error in any sample. A log-normal fit of the 200 values reaches 98 us at four standard deviations and 135 us at five. The hold of 150 us is 2.4 times the slowest sample. The same command at the deck's hold of 150 us (without ``--at hold``) met both rows in all 200 samples, with ``tie_at_release_pct`` at most 0.0022 %.
+
+Tests
+~~~~~
+
+``tests/test_powerup_tie_or2.py`` runs the bench with ngspice on the schematic at tt, 25 C and 1.2 V unless stated. It passed on 2026-12-20 with 13 tests.
+
+===============================================================  =========================================================================
+case                                                             result
+===============================================================  =========================================================================
+release 20 ns after the ramp, at ss, −40 C and 0.6 V             ``tie_at_release_pct`` 62.1 %, no rail of either stage rose within 5 us (2 errors each), no settle time
+deck's hold, at ss, −40 C and 0.6 V                              both rows met, ``tie_settle_us`` 13.6
+release at 0.93 and 1.07 times ``tie_settle_us``, at ss, −40 C   the first fails the tie row, the second meets it and gives the same
+and 0.6 V                                                        settle time within 1 %
+27 kOhm from HI to VSS and 35 kOhm from LO to VDD                ``tie_at_release_pct`` 10.06 % from HI, LO at 4.48 %
+16 kOhm from LO to VDD and 60 kOhm from HI to VSS                ``tie_at_release_pct`` 10.11 % from LO, HI at 4.53 %
+1 mA for 50 ns out of Q_F of ``b0``, 200 ns after the release    one error, on ``b0``
+1 mA for 50 ns out of Q_T of ``b1``, 200 ns after the release    one error, on ``b1``
+1 mA for 50 ns into Q_T of ``b0``, 200 ns after the release      two errors and ``wrong_rail`` 1 on ``b0``, because the wrong rail latches through its hold 1
+time of the LO sample past the end of the run                    the measure failed and no figure is printed
+netlists without TIE, and an absent netlist                      ngspice error, and no run
+===============================================================  =========================================================================
+
+The second release case compares ``tie_settle_us`` with two further simulations, since no row judges that figure.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+LVALB on HI was not run. The bench was not run at the ff corner. Mismatch was run at ss, −40 C and 0.6 V only, and it is not part of CI, because 200 samples at the deck's hold took 24 CPU-minutes. The 100 us ramp was run at ss, −40 C and 0.6 V only. The C2_X1 loads carry no check of their own in this bench.

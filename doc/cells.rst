@@ -20,7 +20,7 @@ ASVHB_OR2  dual-rail Q = A | B, half-buffer stage    A_T, A_F, B_T, B_F,  Q_T, Q
 
 INV_X1 has the drive of the kit's unit inverter, with an NMOS of 0.74 um and a PMOS of 1.12 um.
 
-TIE drives HI from a PMOS of 0.74 um and LO from an NMOS of 0.50 um. The gate of each output device is held by a diode-connected device of 0.30 um, so that no gate is tied straight to a rail.
+TIE drives HI from a PMOS of 0.74 um and LO from an NMOS of 0.50 um. The gate of each output device is held by a diode-connected device of 0.30 um, so that no gate is tied straight to a rail. Its outputs settle slowly at 0.6 V. After a fast supply ramp the gates of the output devices start near mid-supply, and at the slow corner and −40 C the diodes restore them by subthreshold current alone, so HI and LO take tens of microseconds to reach their rails (*Benches of the state-holding cells*, section Power-up bench of ASVHB_OR2 fed by TIE).
 
 TAP holds only the ptap1 and ntap1 ties and has no devices. A one-site cell has no room for two ring segments with a legal Activ notch between them, so both tie regions are drawn solid. Blocks place TAP in the gaps between cells.
 
@@ -126,6 +126,8 @@ Reset
 RST_N is active low. In each rail one PMOS pulls S high, and one NMOS gated by RST_N is a common foot under both the evaluate network and hold 1. While RST_N is low, no path can pull S low, so both rails go null and LACK is 1 whatever the inputs and RACK are. The reset costs four transistors per stage.
 
 A reset NMOS in series with hold 1 alone is not enough. A stage that is reset while its source holds a valid code and its consumer, also in reset, holds RACK high keeps its evaluate network on, and the reset PMOS then fights it (*Design review findings*, section Second review, case R1). The foot makes the evaluate stack one device deeper, so it is drawn wider than an evaluate device.
+
+After VDD reaches its level, RST_N must stay low for at least 150 us when a TIE drives an input of a stage. A stage released while a tied input is still near mid-supply sees both rails of that input high and can evaluate the wrong rail. The hold is set from the power-up bench of *Benches of the state-holding cells*, section Power-up bench of ASVHB_OR2 fed by TIE, with margin for mismatch at ss, −40 C and 0.6 V.
 
 The handshake bench of each ASVHB stage asserts and releases reset while the inputs hold a valid code and RACK is high. While reset is held, both rails must be null, LACK must be 1, and the supply current of the stage must stay below 1 uA at 1.2 V. After reset is released, the stage must evaluate the held code once.
 

@@ -202,3 +202,7 @@ The first landed library was examined on a clean clone, and faults were found by
      - Cell leakage included the power delivered through input pins held high without saying so, and INV_X1 had negative ``fall_power`` entries with no second figure of internal energy.
      - *Views of state-holding cells* states the leakage convention with the figures of C2_X1 in A&B&Y, and explains the negative entries as charge returned to VDD through the PMOS gate when A rises.
      - The hand calculation of one rise and one fall entry at each corner from the supply charge of a transient of ``studies/inverter_edges.py``, in *Views of state-holding cells*, section Internal energy.
+   * - L7
+     - After a 10 ns ramp at ss, −40 C and 0.6 V, TIE stayed near mid-supply for microseconds, and stages it fed, released 20 ns later, raised the wrong rail.
+     - RST_N stays low 150 us after the ramp.
+     - Rows ``powerup_tie_or2``.

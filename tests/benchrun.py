@@ -24,14 +24,16 @@ def limit(figure, side):
 
 def simulate(text, cell, folder, title, process="tt", temperature=25, supply=1.2, overrides="",
              edits=(), includes=(), timeout=600):
-    """Log of a bench deck on one netlist at one point, with the lines that make it worthless.
+    """Log of a bench deck on one netlist, or a list of them, at one point, with the lines that make it worthless.
 
-    The deck's first line is replaced by title and the models, temperature, supply and netlist
+    The deck's first line is replaced by title and the models, temperature, supply and netlists
     that signoff would give, and each edit must match exactly once.
     """
     kit = Path(os.environ["PDK_ROOT"]) / KIT
-    if not cell.is_file():
-        raise FileNotFoundError(cell)
+    cells = [cell] if isinstance(cell, Path) else list(cell)
+    for one in cells:
+        if not one.is_file():
+            raise FileNotFoundError(one)
     for old, new in edits:
         if text.count(old) != 1:
             raise ValueError(f"{title} holds {text.count(old)} copies of {old!r}")
@@ -45,12 +47,11 @@ def simulate(text, cell, folder, title, process="tt", temperature=25, supply=1.2
     init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset numdgt=10\n")
     header = [
-        f"* {title} on {cell.name}",
+        f"* {title} on {', '.join(one.name for one in cells)}",
         f'.lib "{kit}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_{process}',
         f".temp {temperature}",
         f".param vdd={supply}",
-        f'.include "{cell}"',
-    ]
+    ] + [f'.include "{one}"' for one in cells]
     (folder / "run.sp").write_text("\n".join(header + lines[1:-1] + [overrides, ".end"]) + "\n")
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
