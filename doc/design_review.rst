@@ -197,7 +197,7 @@ The first landed library was examined on a clean clone, and faults were found by
    * - L5
      - The largest load index was 0.12 pF and the largest slew 1.2 ns, against 0.3 pF and 2.5 ns in the kit's Liberty, and interpolation at 0.2 ns and 0.06 pF overstated INV_X1 transitions by 7 to 9 %.
      - The index has ten slews from 0.01 to 2.5 ns and ten loads from 0.001 to 0.3 pF, closest where the nets of a block lie. *Views of state-holding cells* states that the input is a straight ramp.
-     - ``test_interpolation_between_grid_points_in_ngspice`` in ``tests/test_characterise.py`` and the run of ``studies/inverter_edges.py`` in *Views of state-holding cells*, section Table index. Interpolation is within 2 % only in the close part of the index, and the rest stands on signoff/pending as ``figure:liberty_interpolation``.
+     - ``test_interpolation_between_grid_points_in_ngspice`` in ``tests/test_characterise.py`` and the run of ``studies/inverter_edges.py`` in *Views of state-holding cells*, section Table index. Interpolation of the tables of INV_X1 is within 2 % only in the close part of the index, and the rest stands on signoff/pending as ``figure:liberty_interpolation``. The two-point tables of the control pins of ASVHB_OR2 are not within 2 % between their points.
    * - L6
      - Cell leakage included the power delivered through input pins held high without saying so, and INV_X1 had negative ``fall_power`` entries with no second figure of internal energy.
      - *Views of state-holding cells* states the leakage convention with the figures of C2_X1 in A&B&Y, and explains the negative entries as charge returned to VDD through the PMOS gate when A rises.
